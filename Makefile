@@ -1,0 +1,35 @@
+# NOVICA build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all sim test pytest signoff clean
+
+all: build/novica_trim.vvp
+
+# trim logic for d_cosim
+build/novica_trim.vvp: rtl/novica_trim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# chain bench at one corner
+sim: all
+	$(SIGNOFF) sim signoff/novica.toml chain --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+NOVICA chain: bias cell, one column, seven gate loads and the trim logic
+.include ../circuits/novica_column.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=3.3 vddd=1.2 trim_bypass=0
+* iref_delay moves the global current, and with it the release of rst_n, later by whole lines
+.param iref_delay=0 phases_in_trim=1
+.param t0={iref_delay} t_rst={iref_delay+2u} t_end={iref_delay+50u}
+.param iref_value=1u vrst=1.75 fs=0.5
+
+* supplies ramp from zero in 1 us
+Vsup sup 0 pwl(0 0 1u {vdd})
+Vsupd supd 0 pwl(0 0 1u {vddd})
+Rsup sup sup_r 0.5
+Rsupd supd supd_r 0.5
+Vi_col sup_r vdd_col 0
+Vi_bias sup_r vdd_bias 0
+Vi_load sup_r vdd_load 0
+Vi_ref sup_r vdd_ref 0
+Vi_cold supd_r vddd_col 0
+Vi_logic supd_r vddd_logic 0
+
+* global bias current with its output impedance
+Iref vdd_ref iref pwl(0 0 {t0} 0 {t0+1u} {iref_value})
+Rref vdd_ref iref 20meg
+Cref vdd_ref iref 0.5p
+
+* local bias cell and seven neighbours as gate loads
+Xbias iref vdd_bias 0 vbp vbpc vbn vbnc vcm novica_bias
+Xload1 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload2 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload3 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload4 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload5 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload6 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload7 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+
+* line phases, 5 us a line, phi1 1.5 us
+Vphi1 phi1_s 0 pulse(0 {vdd*phases_in_trim} 5u 5n 5n 1.495u 5u)
+Vphi2 phi2_s 0 pulse(0 {vdd*phases_in_trim} 6.55u 5n 5n 3.39u 5u)
+Vphi1_run phi1_r 0 pulse(0 {vdd} {t0+30u} 5n 5n 1.495u 5u)
+Vphi2_run phi2_r 0 pulse(0 {vdd} {t0+31.55u} 5n 5n 3.39u 5u)
+Bphi1 phi1_b 0 v={max(v(phi1_s), v(phi1_r))}
+Bphi2 phi2_b 0 v={max(v(phi2_s), v(phi2_r))}
+Rphi1 phi1_b phi1 500
+Rphi2 phi2_b phi2 500
+
+* pixel and reference lines: zero, +full scale, -full scale, zero
+Vinp vinp_s 0 pwl(0 {vrst} {t0+36.6u} {vrst} {t0+36.65u} {vrst-fs} {t0+40u} {vrst-fs} {t0+40.05u} {vrst}
++ {t0+41.6u} {vrst} {t0+41.65u} {vrst+fs} {t0+45u} {vrst+fs} {t0+45.05u} {vrst})
+Vinn vinn_s 0 {vrst}
+Rinp vinp_s vinp 10k
+Rinn vinn_s vinn 10k
+Cinp vinp 0 1p
+Cinn vinn 0 1p
+
+* the column
+Xcol vdd_col vddd_col 0 vinp vinn outp outn phi1 phi2 trim_en eq strobe
++ c0 c1 c2 c3 c4 c5 comp vbp vbpc vbn vbnc vcm novica_column
+
+* ADC load
+Xadc_p outp 0 cap_cmim w=25.7u l=25.7u
+Xadc_n outn 0 cap_cmim w=25.7u l=25.7u
+
+* trim logic inputs
+Vclk clk_s 0 pulse(0 {vddd} 50n 5n 5n 45n 100n)
+Vrst rstn_s 0 pwl(0 0 {t_rst} 0 {t_rst+10n} {vddd})
+Vbyp byp_s 0 pwl(0 0 1u {vddd*trim_bypass})
+Rclk clk_s clk 1k
+Rrstn rstn_s rst_n 1k
+Rbyp byp_s bypass 1k
+Cclk clk 0 5f
+Crstn rst_n 0 5f
+Cbyp bypass 0 5f
+
+Aadc [clk rst_n bypass comp] [d_clk d_rst_n d_bypass d_comp] to_digital
+.model to_digital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
+Atrim [d_clk d_rst_n d_bypass d_comp] [d_trim_en d_eq d_strobe d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_done] trim_logic
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/novica_trim.vvp"]
+Adac [d_trim_en d_eq d_strobe d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_done] [l_trim_en l_eq l_strobe l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_done] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n)
+
+* kit buffers at vddd
+Xbuf_trim trim_en l_trim_en vddd_logic 0 sg13g2_buf_1
+Xbuf_eq eq l_eq vddd_logic 0 sg13g2_buf_1
+Xbuf_strobe strobe l_strobe vddd_logic 0 sg13g2_buf_1
+Xbuf_c0 c0 l_c0 vddd_logic 0 sg13g2_buf_1
+Xbuf_c1 c1 l_c1 vddd_logic 0 sg13g2_buf_1
+Xbuf_c2 c2 l_c2 vddd_logic 0 sg13g2_buf_1
+Xbuf_c3 c3 l_c3 vddd_logic 0 sg13g2_buf_1
+Xbuf_c4 c4 l_c4 vddd_logic 0 sg13g2_buf_1
+Xbuf_c5 c5 l_c5 vddd_logic 0 sg13g2_buf_1
+Xbuf_done done l_done vddd_logic 0 sg13g2_buf_1
+Cdone done 0 5f
+
+.tran 5n {t_end}
+.save v(outp) v(outn) v(vcm) v(vbp) v(vbpc) v(vbn) v(vbnc) v(strobe) v(done) v(vinp) v(vinn)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vi_col) i(vi_bias) i(vi_ref) i(vi_cold)
+
+* trim
+.meas tran t_done when v(done)={0.5*vddd} rise=1
+.meas tran t_appear param={t0}
+.meas tran code_bit0 find v(c0) at={t_end-0.1u}
+.meas tran code_bit1 find v(c1) at={t_end-0.1u}
+.meas tran code_bit2 find v(c2) at={t_end-0.1u}
+.meas tran code_bit3 find v(c3) at={t_end-0.1u}
+.meas tran code_bit4 find v(c4) at={t_end-0.1u}
+.meas tran code_bit5 find v(c5) at={t_end-0.1u}
+.meas tran logic_high param={vddd}
+
+* common mode and lines at each strobe
+.meas tran cm_strobe1 find par('(v(outp)+v(outn))/2-v(vcm)') when v(strobe)={0.5*vddd} rise=1
+.meas tran cm_strobe2 find par('(v(outp)+v(outn))/2-v(vcm)') when v(strobe)={0.5*vddd} rise=2
+.meas tran cm_strobe3 find par('(v(outp)+v(outn))/2-v(vcm)') when v(strobe)={0.5*vddd} rise=3
+.meas tran cm_strobe4 find par('(v(outp)+v(outn))/2-v(vcm)') when v(strobe)={0.5*vddd} rise=4
+.meas tran cm_strobe5 find par('(v(outp)+v(outn))/2-v(vcm)') when v(strobe)={0.5*vddd} rise=5
+.meas tran cm_strobe6 find par('(v(outp)+v(outn))/2-v(vcm)') when v(strobe)={0.5*vddd} rise=6
+.meas tran vcm_strobe1 find v(vcm) when v(strobe)={0.5*vddd} rise=1
+.meas tran vbp_strobe1 find v(vbp) when v(strobe)={0.5*vddd} rise=1
+.meas tran vbpc_strobe1 find v(vbpc) when v(strobe)={0.5*vddd} rise=1
+.meas tran vbn_strobe1 find v(vbn) when v(strobe)={0.5*vddd} rise=1
+.meas tran vbnc_strobe1 find v(vbnc) when v(strobe)={0.5*vddd} rise=1
+.meas tran vcm_final find v(vcm) at={t_end-0.1u}
+.meas tran vbp_final find v(vbp) at={t_end-0.1u}
+.meas tran vbpc_final find v(vbpc) at={t_end-0.1u}
+.meas tran vbn_final find v(vbn) at={t_end-0.1u}
+.meas tran vbnc_final find v(vbnc) at={t_end-0.1u}
+
+* frames, sampled 3 us after each step
+.meas tran vdiff_frame1 find v(outp,outn) at={t0+34.6u}
+.meas tran vdiff_frame2 find v(outp,outn) at={t0+39.6u}
+.meas tran vdiff_frame3 find v(outp,outn) at={t0+44.6u}
+.meas tran vdiff_frame4 find v(outp,outn) at={t0+49.6u}
+.meas tran vin_frame1 find v(vinp,vinn) at={t0+34.6u}
+.meas tran vin_frame2 find v(vinp,vinn) at={t0+39.6u}
+.meas tran vin_frame3 find v(vinp,vinn) at={t0+44.6u}
+.meas tran vin_frame4 find v(vinp,vinn) at={t0+49.6u}
+.meas tran vrst_frame1 find v(vinp,vinn) at={t0+31.4u}
+.meas tran vrst_frame2 find v(vinp,vinn) at={t0+36.4u}
+.meas tran vrst_frame3 find v(vinp,vinn) at={t0+41.4u}
+.meas tran vrst_frame4 find v(vinp,vinn) at={t0+46.4u}
+.meas tran cm_frame1 find par('(v(outp)+v(outn))/2-v(vcm)') at={t0+34.6u}
+.meas tran vcm_frame1 find v(vcm) at={t0+34.6u}
+
+* supply currents over the four frames
+.meas tran i_col avg i(vi_col) from={t0+30u} to={t0+50u}
+.meas tran i_bias avg i(vi_bias) from={t0+30u} to={t0+50u}
+.meas tran i_ref avg i(vi_ref) from={t0+30u} to={t0+50u}
+.meas tran i_cold avg i(vi_cold) from={t0+30u} to={t0+50u}
+.meas tran supply_v param={vdd}
+.meas tran supply_vddd param={vddd}
+.meas tran group_columns param=8
+.end

@@ -1,0 +1,83 @@
+NOVICA crosstalk: aggressor and victim columns on one bias cell with six gate loads
+.include ../circuits/novica_column.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vdd=3.3 vddd=1.2 iref_value=1u vrst=1.75 fs=0.5
+
+* supplies ramp from zero in 1 us
+Vsup sup 0 pwl(0 0 1u {vdd})
+Vsupd supd 0 pwl(0 0 1u {vddd})
+Rsup sup vdd 0.5
+Rsupd supd vddd 0.5
+
+* global bias current with its output impedance
+Iref vdd iref pwl(0 0 1u {iref_value})
+Rref vdd iref 20meg
+Cref vdd iref 0.5p
+
+* local bias cell and six gate loads
+Xbias iref vdd 0 vbp vbpc vbn vbnc vcm novica_bias
+Xload1 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload2 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload3 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload4 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload5 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload6 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+
+* line phases, 5 us a line, phi1 1.5 us
+Vphi1 phi1_s 0 pulse(0 {vdd} 5u 5n 5n 1.495u 5u)
+Vphi2 phi2_s 0 pulse(0 {vdd} 6.55u 5n 5n 3.39u 5u)
+Rphi1 phi1_s phi1 500
+Rphi2 phi2_s phi2 500
+
+* trim held off: eq and trim_en drop at 9 us, code at 100000
+Vtrim trim_s 0 pwl(0 0 1u {vddd} 9u {vddd} 9.01u 0)
+Vlow low_s 0 0
+Vhigh high_s 0 pwl(0 0 1u {vddd})
+Xbuf_trim trim_en trim_s vddd 0 sg13g2_buf_1
+Xbuf_eq eq trim_s vddd 0 sg13g2_buf_1
+Xbuf_strobe strobe low_s vddd 0 sg13g2_buf_1
+Xbuf_low code_low low_s vddd 0 sg13g2_buf_1
+Xbuf_high code_high high_s vddd 0 sg13g2_buf_1
+
+* victim at half scale every line, aggressor at zero, then -full scale, then +full scale
+Vvic vic_s 0 pwl(0 {vrst} 11.6u {vrst} 11.65u {vrst-fs/2} 15u {vrst-fs/2} 15.05u {vrst}
++ 16.6u {vrst} 16.65u {vrst-fs/2} 20u {vrst-fs/2} 20.05u {vrst}
++ 21.6u {vrst} 21.65u {vrst-fs/2} 25u {vrst-fs/2} 25.05u {vrst}
++ 26.6u {vrst} 26.65u {vrst-fs/2} 30u {vrst-fs/2} 30.05u {vrst})
+Vagg agg_s 0 pwl(0 {vrst} 21.6u {vrst} 21.65u {vrst-fs} 25u {vrst-fs} 25.05u {vrst}
++ 26.6u {vrst} 26.65u {vrst+fs} 30u {vrst+fs} 30.05u {vrst})
+Vref ref_s 0 {vrst}
+Rvic vic_s vicp 10k
+Ragg agg_s aggp 10k
+Rvicn ref_s vicn 10k
+Raggn ref_s aggn 10k
+Cvic vicp 0 1p
+Cagg aggp 0 1p
+Cvicn vicn 0 1p
+Caggn aggn 0 1p
+
+* the two columns
+Xvictim vdd vddd 0 vicp vicn vic_outp vic_outn phi1 phi2 trim_en eq strobe
++ code_low code_low code_low code_low code_low code_high comp_victim vbp vbpc vbn vbnc vcm novica_column
+Xaggressor vdd vddd 0 aggp aggn agg_outp agg_outn phi1 phi2 trim_en eq strobe
++ code_low code_low code_low code_low code_low code_high comp_aggressor vbp vbpc vbn vbnc vcm novica_column
+Ccomp_victim comp_victim 0 5f
+Ccomp_aggressor comp_aggressor 0 5f
+
+* ADC loads
+Xadc_vp vic_outp 0 cap_cmim w=25.7u l=25.7u
+Xadc_vn vic_outn 0 cap_cmim w=25.7u l=25.7u
+Xadc_ap agg_outp 0 cap_cmim w=25.7u l=25.7u
+Xadc_an agg_outn 0 cap_cmim w=25.7u l=25.7u
+
+.tran 5n 30u
+.save v(vic_outp) v(vic_outn) v(agg_outp) v(agg_outn) v(vcm) v(vbp) v(vbn)
+
+* victim sampled 3 us after each step
+.meas tran victim_quiet find v(vic_outp,vic_outn) at=19.6u
+.meas tran victim_aggressor_down find v(vic_outp,vic_outn) at=24.6u
+.meas tran victim_aggressor_up find v(vic_outp,vic_outn) at=29.6u
+.meas tran aggressor_down find v(agg_outp,agg_outn) at=24.6u
+.meas tran aggressor_up find v(agg_outp,agg_outn) at=29.6u
+.end
