@@ -12,7 +12,7 @@ all: build/novica_trim.vvp
 # trim logic for d_cosim
 build/novica_trim.vvp: rtl/novica_trim.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s novica_trim -o $@ $<
 
 # chain bench at one corner
 sim: all

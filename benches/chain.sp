@@ -6,7 +6,7 @@ NOVICA chain: bias cell, one column, seven gate loads and the trim logic
 * iref_delay moves the global current, and with it the release of rst_n, later by whole lines
 .param iref_delay=0 phases_in_trim=1
 .param t0={iref_delay} t_rst={iref_delay+2u} t_end={iref_delay+50u}
-.param iref_value=1u vrst=1.75 fs=0.5
+.param iref_value=1u vrst=1.75 fs=0.5 clock_cycles={(iref_delay+31u)/100n}
 
 * supplies ramp from zero in 1 us
 Vsup sup 0 pwl(0 0 1u {vdd})
@@ -21,7 +21,7 @@ Vi_cold supd_r vddd_col 0
 Vi_logic supd_r vddd_logic 0
 
 * global bias current with its output impedance
-Iref vdd_ref iref pwl(0 0 {t0} 0 {t0+1u} {iref_value})
+Iref vdd_ref iref pwl(0 0 {t0+1n} 0 {t0+1u} {iref_value})
 Rref vdd_ref iref 20meg
 Cref vdd_ref iref 0.5p
 
@@ -45,10 +45,10 @@ Bphi2 phi2_b 0 v={max(v(phi2_s), v(phi2_r))}
 Rphi1 phi1_b phi1 500
 Rphi2 phi2_b phi2 500
 
-* pixel and reference lines: zero, +full scale, -full scale, zero
-Vinp vinp_s 0 pwl(0 {vrst} {t0+36.6u} {vrst} {t0+36.65u} {vrst-fs} {t0+40u} {vrst-fs} {t0+40.05u} {vrst}
+* pixel and reference lines come up with the supply, then zero, +full scale, -full scale, zero
+Vinp vinp_s 0 pwl(0 0 1u {vrst} {t0+36.6u} {vrst} {t0+36.65u} {vrst-fs} {t0+40u} {vrst-fs} {t0+40.05u} {vrst}
 + {t0+41.6u} {vrst} {t0+41.65u} {vrst+fs} {t0+45u} {vrst+fs} {t0+45.05u} {vrst})
-Vinn vinn_s 0 {vrst}
+Vinn vinn_s 0 pwl(0 0 1u {vrst})
 Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
 Cinp vinp 0 1p
@@ -63,7 +63,8 @@ Xadc_p outp 0 cap_cmim w=25.7u l=25.7u
 Xadc_n outn 0 cap_cmim w=25.7u l=25.7u
 
 * trim logic inputs
-Vclk clk_s 0 pulse(0 {vddd} 50n 5n 5n 45n 100n)
+* the clock stops 1 us after the latest end of the search, since the logic only holds its outputs then
+Vclk clk_s 0 pulse(0 {vddd} 50n 5n 5n 45n 100n {clock_cycles})
 Vrst rstn_s 0 pwl(0 0 {t_rst} 0 {t_rst+10n} {vddd})
 Vbyp byp_s 0 pwl(0 0 1u {vddd*trim_bypass})
 Rclk clk_s clk 1k
@@ -75,7 +76,8 @@ Cbyp bypass 0 5f
 
 Aadc [clk rst_n bypass comp] [d_clk d_rst_n d_bypass d_comp] to_digital
 .model to_digital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
-Atrim [d_clk d_rst_n d_bypass d_comp] [d_trim_en d_eq d_strobe d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_done] trim_logic
+* Icarus puts the most significant bit of a bus first in the vector
+Atrim [d_clk d_rst_n d_bypass d_comp] [d_trim_en d_eq d_strobe d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done] trim_logic
 .model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/novica_trim.vvp"]
 Adac [d_trim_en d_eq d_strobe d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_done] [l_trim_en l_eq l_strobe l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n)
@@ -127,18 +129,18 @@ Cdone done 0 5f
 .meas tran vbnc_final find v(vbnc) at={t_end-0.1u}
 
 * frames, sampled 3 us after each step
-.meas tran vdiff_frame1 find v(outp,outn) at={t0+34.6u}
-.meas tran vdiff_frame2 find v(outp,outn) at={t0+39.6u}
-.meas tran vdiff_frame3 find v(outp,outn) at={t0+44.6u}
-.meas tran vdiff_frame4 find v(outp,outn) at={t0+49.6u}
-.meas tran vin_frame1 find v(vinp,vinn) at={t0+34.6u}
-.meas tran vin_frame2 find v(vinp,vinn) at={t0+39.6u}
-.meas tran vin_frame3 find v(vinp,vinn) at={t0+44.6u}
-.meas tran vin_frame4 find v(vinp,vinn) at={t0+49.6u}
-.meas tran vrst_frame1 find v(vinp,vinn) at={t0+31.4u}
-.meas tran vrst_frame2 find v(vinp,vinn) at={t0+36.4u}
-.meas tran vrst_frame3 find v(vinp,vinn) at={t0+41.4u}
-.meas tran vrst_frame4 find v(vinp,vinn) at={t0+46.4u}
+.meas tran vdiff_frame1 find par('v(outp)-v(outn)') at={t0+34.6u}
+.meas tran vdiff_frame2 find par('v(outp)-v(outn)') at={t0+39.6u}
+.meas tran vdiff_frame3 find par('v(outp)-v(outn)') at={t0+44.6u}
+.meas tran vdiff_frame4 find par('v(outp)-v(outn)') at={t0+49.6u}
+.meas tran vin_frame1 find par('v(vinp)-v(vinn)') at={t0+34.6u}
+.meas tran vin_frame2 find par('v(vinp)-v(vinn)') at={t0+39.6u}
+.meas tran vin_frame3 find par('v(vinp)-v(vinn)') at={t0+44.6u}
+.meas tran vin_frame4 find par('v(vinp)-v(vinn)') at={t0+49.6u}
+.meas tran vrst_frame1 find par('v(vinp)-v(vinn)') at={t0+31.4u}
+.meas tran vrst_frame2 find par('v(vinp)-v(vinn)') at={t0+36.4u}
+.meas tran vrst_frame3 find par('v(vinp)-v(vinn)') at={t0+41.4u}
+.meas tran vrst_frame4 find par('v(vinp)-v(vinn)') at={t0+46.4u}
 .meas tran cm_frame1 find par('(v(outp)+v(outn))/2-v(vcm)') at={t0+34.6u}
 .meas tran vcm_frame1 find v(vcm) at={t0+34.6u}
 
@@ -149,5 +151,4 @@ Cdone done 0 5f
 .meas tran i_cold avg i(vi_cold) from={t0+30u} to={t0+50u}
 .meas tran supply_v param={vdd}
 .meas tran supply_vddd param={vddd}
-.meas tran group_columns param=8
 .end

@@ -11,6 +11,7 @@ FULL_SCALE_V = 2.0
 GAIN = 4.0
 FRAMES = 4
 ZERO_FRAMES = (1, 4)
+GROUP_COLUMNS = 8
 STROBES = 6
 LINES = ("vcm", "vbp", "vbpc", "vbn", "vbnc")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -73,7 +74,7 @@ def figures(measures):
     result["trim_done_us"] = (need(measures, "t_done") - need(measures, "t_appear")) * 1e6
 
     # column power with its share of the bias cell
-    share = (need(measures, "i_bias") + need(measures, "i_ref")) / need(measures, "group_columns")
+    share = (need(measures, "i_bias") + need(measures, "i_ref")) / GROUP_COLUMNS
     analog = need(measures, "supply_v") * (need(measures, "i_col") + share)
     result["power_uw"] = (analog + need(measures, "supply_vddd") * need(measures, "i_cold")) * 1e6
 

@@ -45,7 +45,7 @@ Xtg_eqp outp vcm eqo vdd 0 novica_tgate
 Xtg_eqn outn vcm eqo vdd 0 novica_tgate
 Xcaps cinp cinn sump sumn outp outn 0 novica_caparray
 * a 0 V source at the OTA input refers the OTA noise to its own input
-Vnin sumn ota_inp 0
+Vnin sumn ota_inp dc 0 ac 0
 Xota vdd 0 ota_inp sump outp outn fp fn vctl vbp vbpc vbn vbnc novica_ota
 Xcmfb vdd 0 outp outn vctl vcm vbn refresh share eqo novica_cmfb
 Xdac vdd 0 vbp vbpc fp fn code_lo code_hi code_lo code_hi code_lo code_hi code_lo code_hi code_lo code_hi
@@ -71,7 +71,7 @@ Rcs_p csp 0 1g
 Rcs_n csn 0 1g
 
 * rhigh thermal noise check: 0 V across a divider of two equal resistors
-Vrt rta 0 0
+Vrt rta 0 dc 0 ac 0
 Xrt1 rta rtm 0 rhigh w=0.5u l=20u
 Xrt2 rtm 0 0 rhigh w=0.5u l=20u
 Vrr rra 0 0.1
@@ -82,9 +82,11 @@ op
 let out_cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
 let rhigh_r_ohm = -0.1/i(vrr)
 print out_cm_error_mv
+let dt_us = 3.1
+print dt_us
 print rhigh_r_ohm
 
-* reset: differential voltage across the two Cs
+* reset: differential voltage across the two Cs, sampled when phi1 falls 3.1 us before the ADC
 noise v(csp,csn) vinp dec 20 1 1G
 setplot noise1
 wrdata noise_reset.txt onoise_spectrum
@@ -96,15 +98,21 @@ setplot noise3
 wrdata noise_amp.txt onoise_spectrum
 
 * amplify: OTA noise at its own input
+alter vinp ac=0
+alter vnin ac=1
 noise v(outp,outn) vnin dec 20 1 1G
 setplot noise5
 wrdata noise_in.txt inoise_spectrum
 
-* rhigh thermal density at 1 kHz
+* rhigh thermal density at 1 kHz, the tenth point of the sweep
+alter vnin ac=0
+alter vrt ac=1
 noise v(rtm) vrt dec 10 100 10k
 setplot noise7
-meas noise rhigh_vn find onoise_spectrum at=1k
-let rhigh_vn2 = rhigh_vn^2
+let rhigh_vn2 = onoise_spectrum[10]^2
+let rhigh_f = frequency[10]
 print rhigh_vn2
+print rhigh_f
+quit
 .endc
 .end

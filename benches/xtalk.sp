@@ -75,9 +75,9 @@ Xadc_an agg_outn 0 cap_cmim w=25.7u l=25.7u
 .save v(vic_outp) v(vic_outn) v(agg_outp) v(agg_outn) v(vcm) v(vbp) v(vbn)
 
 * victim sampled 3 us after each step
-.meas tran victim_quiet find v(vic_outp,vic_outn) at=19.6u
-.meas tran victim_aggressor_down find v(vic_outp,vic_outn) at=24.6u
-.meas tran victim_aggressor_up find v(vic_outp,vic_outn) at=29.6u
-.meas tran aggressor_down find v(agg_outp,agg_outn) at=24.6u
-.meas tran aggressor_up find v(agg_outp,agg_outn) at=29.6u
+.meas tran victim_quiet find par('v(vic_outp)-v(vic_outn)') at=19.6u
+.meas tran victim_aggressor_down find par('v(vic_outp)-v(vic_outn)') at=24.6u
+.meas tran victim_aggressor_up find par('v(vic_outp)-v(vic_outn)') at=29.6u
+.meas tran aggressor_down find par('v(agg_outp)-v(agg_outn)') at=24.6u
+.meas tran aggressor_up find par('v(agg_outp)-v(agg_outn)') at=29.6u
 .end

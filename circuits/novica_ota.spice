@@ -1,0 +1,45 @@
+* NOVICA folded-cascode OTA
+.subckt novica_ota vdd vss inp inn outp outn fp fn vctl vbp vbpc vbn vbnc
+
+* tail
+XMT tail vbp vdd vdd sg13_hv_pmos w=12.06u l=2u ng=1 as=4.1p ad=4.1p ps=24.8u pd=24.8u $ 4 uA tail, width trimmed for 4.0 uA at tt, L=2u keeps the vbp line load low
+
+* input pair, common-centroid quad
+XM1A fn inp tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inp device, W=32u in all for gm 30 uS at ss_hot
+XM1B fn inp tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inp device, 32 um2 a side for 0.8 mV sigma
+XM2A fp inn tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inn device, matched to XM1A
+XM2B fp inn tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inn device, matched to XM1B
+
+* folding sinks on the outp side
+XMS1P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger, 2 % wider than the bias reference, L=4u for matching
+XMS2P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
+XMS3P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
+XMS4P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
+XMS5P fp vctl vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ CMFB finger, 1.02 uA at vctl = vbn, gm 11 uS
+
+* folding sinks on the outn side
+XMS1N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger, 2 % wider than the bias reference, L=4u for matching
+XMS2N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
+XMS3N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
+XMS4N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
+XMS5N fn vctl vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ CMFB finger, 1.02 uA at vctl = vbn, gm 11 uS
+
+* NMOS cascodes
+XMNCP outp vbnc fp vss sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.88u pd=33.88u $ 2.8 uA, weak inversion for a high folding pole, L=2u for gm/gds 190
+XMNCN outn vbnc fn vss sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.88u pd=33.88u $ 2.8 uA, matched to XMNCP
+
+* PMOS cascodes
+XMPCP outp vbpc topp vdd sg13_hv_pmos w=8.3u l=1u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u $ 2.8 uA, Vdsat 0.14 V for swing to vdd-0.5 V
+XMPCN outn vbpc topn vdd sg13_hv_pmos w=8.3u l=1u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u $ 2.8 uA, matched to XMPCP
+
+* top sources
+XMPSP topp vbp vdd vdd sg13_hv_pmos w=8.46u l=2u ng=1 as=2.876p ad=2.876p ps=17.6u pd=17.6u $ 2.8 uA, half tail plus half DAC plus 0.5 uA, width trimmed for edge effects
+XMPSN topn vbp vdd vdd sg13_hv_pmos w=8.46u l=2u ng=1 as=2.876p ad=2.876p ps=17.6u pd=17.6u $ 2.8 uA, matched to XMPSP
+
+* estimated wire loads
+Cw_outp outp vss 15f
+Cw_outn outn vss 15f
+Cw_fp fp vss 10f
+Cw_fn fn vss 10f
+Cw_tail tail vss 8f
+.ends novica_ota

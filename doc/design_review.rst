@@ -1,0 +1,141 @@
+Design review
+=============
+
+The channel's plan was reviewed before design work by working concrete cases through it at the worst corner.
+Each finding below has its failing case, its severity, the fix that was made, the test or run that covers it
+and where it stands. Findings R1 to R10 come from the first review of the plan, and findings S1 to S5 from a
+second review. A status of "open" means that the covering run has not yet shown the fix; such items are also
+listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 18 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - vctl touches only capacitors and gates, so Cc powers up with no charge. The output common mode starts
+       hundreds of millivolts from vcm and each line removes only about a fifth of the error, so a full-scale
+       frame after the trim clips at the 0.5 V headroom.
+     - misses the function row, disturbs the trim
+     - While eq is asserted the outputs are tied to vcm and vctl to vbn, which presets Cc and Cr. While
+       trim_en is high the CMFB holds Cr across Cc, so the trim needs neither phase.
+     - chain bench (cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv); ``make review-phases-off`` runs it with
+       phi1 and phi2 held low through the trim
+     - STATUS_R1
+   * - R2
+     - trim_en falls at a count that knows nothing of phi1, so the first frame can start with a short or
+       missing reset, 4 % of full scale off, or with the summing nodes lifted until the input pair cuts off.
+     - misses the function and offset rows
+     - novica_phase enters run mode only at a rising edge of phi1, and while trimming the input TGs are open
+       with the Cs input plates on vcm.
+     - novica_phase's own sequence (trim_en falling in mid-phi1 and mid-phi2); the chain bench's first frame
+     - STATUS_R2
+   * - R3
+     - In .ac and .noise the summing nodes and vctl have no DC path, so the operating point rails the outputs
+       and the margins and noise are read on a dead amplifier.
+     - blocks the stability and noise rows
+     - Bench-only DC paths that are open at every measured frequency: 1 GH across each Cf, and a source of vcm
+       minus vbn in series with 1 GH across each Cc. Each such bench prints the output common-mode error of
+       its operating point and gives no figure above 20 mV.
+     - stability and noise benches (out_cm_error_mv) at every corner
+     - STATUS_R3
+   * - R4
+     - With the whole tail in one fold and the trim DAC at full code, the NMOS cascode current goes negative
+       in slew, the fold rises by about 2 V and recovery kicks the summing node.
+     - margin on the settling row
+     - Top sources carry half the tail plus half the DAC plus 0.5 uA, so every NMOS cascode keeps at least
+       0.3 uA in full slew at every code.
+     - settle bench (casc_min_ua) with the code forced to 000000 and 111111 and both step signs
+     - STATUS_R4
+   * - R5
+     - rhigh has a negative temperature coefficient, so a filter sized at the hot corner is 22 % slower at the
+       cold one, where a bias-line kick has not decayed by the sample.
+     - margin on crosstalk and trim time
+     - The filter time constant is at most 1 us at ss_cold, and the 150-clock wait covers the filter
+       capacitors' slewing plus seven time constants there.
+     - xtalk bench at every corner; the chain bench prints each line's deviation at the first strobe
+       (vbp_dev_mv and the others)
+     - STATUS_R5
+   * - R6
+     - A hold capacitor on a 1 uA rhigh divider gives vcm a time constant near 9 us, so vcm is still 0.35 V low
+       at the first bit.
+     - margin on function and trim
+     - vcm is buffered in the bias cell, settles within 1 us and stays within 50 mV of vdd/2.
+     - chain bench (vcm_strobe1_v, vcm_frame1_v)
+     - STATUS_R6
+   * - R7
+     - Weighting the amplify-phase density by the CDS transfer counts white noise twice and nulls the OTA's
+       low-frequency noise, and a reset sample taken on the summing node alone misses the kT/C across Cs.
+     - the noise row is ill-defined
+     - Three variances: the differential voltage across the two Cs in reset from f0 = 1/(2 pi dt) upward, the
+       amplify-phase output noise from f0 upward divided by 16, and the OTA's input-referred noise below f0
+       divided by 16.
+     - tests/test_noise_post.py (white density of known band, 1 pF kT/C at 85 C); the noise bench's rhigh
+       check
+     - STATUS_R7
+   * - R8
+     - The locked rows' runs add up to about 177 CPU minutes, and the longest ones start last, so CI ends
+       near 35 minutes.
+     - CI aim
+     - The locked rows list the longest benches first, the chain run is cut to one zero frame and two
+       full-scale frames plus a second zero frame, and bypassed runs skip the search.
+     - one whole CI run, timed from report.json
+     - STATUS_R8
+   * - R9
+     - The settling and trim budgets were typical figures. At ss_hot the time constant is 0.30 us and the
+       trim's integration gain is lower than budgeted.
+     - margin on settling and offset
+     - Budgets restated at their worst corner. The chain bench prints the final code, and a code at 000000
+       or 111111 is flagged (code_at_rail).
+     - settle bench at ss_hot with cap wcs; chain bench (trim_code, code_at_rail)
+     - STATUS_R9
+   * - R10
+     - A kick on a shared line reaches a symmetric idle neighbour as common mode only, so a nominal
+       crosstalk bench reads microvolts whatever the bias lines do.
+     - the crosstalk row is meaningless
+     - The victim holds a half-scale signal while the aggressor steps full scale in both directions.
+     - xtalk bench at every corner
+     - STATUS_R10
+   * - S1
+     - After a full-scale line, a 1 us reset slews for most of the phase at ss_hot and leaves about 4 mV at
+       the input frozen on Cs, which depends on the previous line.
+     - misses the offset row in operation
+     - phi1 is lengthened to 1.5 us, and the chain bench adds a zero frame after the full-scale frames and
+       reports the worse of its two zero frames as the offset.
+     - chain bench (offset_frame1_mv, offset_frame4_mv)
+     - STATUS_S1
+   * - S2
+     - A trim at 0 C with a 3-sigma pair mismatch leaves more than 1 mV at the input once the die warms to
+       85 C, because the DAC current does not track the pair's gm.
+     - misses the offset row after warm-up
+     - STATUS_S2_FIX
+     - STATUS_S2_COVER
+     - STATUS_S2
+   * - S3
+     - The rows are never run on the extracted core, and layout capacitance on the summing nodes and outputs
+       can push settling past 0.1 % at ss_hot while every schematic row passes.
+     - misses the settling row after layout
+     - The channel benches are to run with the extracted OTA, CMFB and capacitor array in place of their
+       schematics, held to the same limits.
+     - not built: the three blocks are not drawn yet
+     - open
+   * - S4
+     - With eight columns in eq at once, 16 outputs on vcm and a 3 % mirror error push about 2.4 uA into the
+       vcm buffer, and the gate loads of the plan put none of it there.
+     - wrong codes stored
+     - novica_gateload carries each column's eq-phase common-mode current and the CMFB refresh on vcm and
+       vbn, and the vcm buffer is sized for eight columns.
+     - chain bench with seven such gate loads (vcm_strobe1_v)
+     - STATUS_S4
+   * - S5
+     - rst_n has no defined relation to iref, so a trim can finish on an unbiased OTA and keep a wrong code.
+     - misses the offset row in the system
+     - The port table states that rst_n stays low until vdd, vddd and iref are all up, and is released within
+       10 us of that.
+     - ``make review-iref-late`` runs the chain bench with iref 30 us late and rst_n released 2 us after it
+     - STATUS_S5
