@@ -18,6 +18,8 @@ Vsup sup 0 pwl(0 0 1u {vdd})
 Vsupd supd 0 pwl(0 0 1u {vddd})
 Rsup sup vdd 0.5
 Rsupd supd vddd 0.5
+Csup vdd 0 100p
+Csupd vddd 0 100p
 
 * global bias current with its output impedance
 Iref vdd iref pwl(0 0 1u {iref_value})

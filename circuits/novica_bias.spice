@@ -35,18 +35,18 @@ XSD kick cascn vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.2
 XSI vdd kick cascn vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ lifts cascn while the cell is dead, off in operation
 
 * gate line filters
-XRN ngate vbn vss rhigh w=0.5u l=3u b=0 $ 12 kOhm at ss_cold, low because Cc and Cr of 16 outputs load vbn while eq is high, high enough to damp the follower
-XCN vss vbn vss vss sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1.5 pF to vss, line of 8 columns near 0.75 us
-XRNC cascn vbnc vss rhigh w=0.5u l=25.5u b=0 $ 100 kOhm at ss_cold, the XN3 diode adds 400 kOhm
+XRN ngate vbn vss rhigh w=0.5u l=2.5u b=0 $ 11 kOhm at ss_cold, low because Cc and Cr of 16 outputs load vbn while eq is high, high enough to damp the follower
+XCN vss vbn vss vss sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1.5 pF to vss, with the column gates near 0.3 us at ss_cold
+XRNC cascn vbnc vss rhigh w=0.5u l=25.5u b=0 $ 110 kOhm at ss_cold, the XN3 diode adds 400 kOhm
 XCNC vss vbnc vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 0.6 pF to vss
-XRP pgate vbp vss rhigh w=0.5u l=7u b=0 $ 28 kOhm at ss_cold, 1 us with 34 pF of line
+XRP pgate vbp vss rhigh w=0.5u l=3.5u b=0 $ 30 kOhm at ss_cold, 1 us with 32 pF of line
 XCP vdd vbp vdd vdd sg13_hv_pmos w=30u l=30u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 4 pF to vdd, damps the follower with a light line
-XRPC cascp vbpc vss rhigh w=0.5u l=25.5u b=0 $ 100 kOhm at ss_cold, the XP4 diode adds 400 kOhm
+XRPC cascp vbpc vss rhigh w=0.5u l=25.5u b=0 $ 110 kOhm at ss_cold, the XP4 diode adds 550 kOhm
 XCPC vdd vbpc vdd vdd sg13_hv_pmos w=13.5u l=13.5u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u $ 0.8 pF to vdd
 
 * vcm divider
-XRD1 vdd tap vss rhigh w=0.5u l=55.2u b=9 $ 1.65 MOhm at tt, 1 uA divider
-XRD2 tap vss vss rhigh w=0.5u l=55.2u b=9 $ 1.65 MOhm at tt, matched to XRD1
+XRD1 vdd tap vss rhigh w=0.5u l=55.2u b=9 $ 1.8 MOhm at tt, 0.9 uA divider
+XRD2 tap vss vss rhigh w=0.5u l=55.2u b=9 $ 1.8 MOhm at tt, matched to XRD1
 XCD1 vdd tap vdd vdd sg13_hv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 0.5 pF to vdd, with XCD2 keeps tap near vdd/2 through supply steps
 XCD2 vss tap vss vss sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 0.5 pF to vss, divider noise filter near 1 us at ss_cold
 

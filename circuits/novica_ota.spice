@@ -11,30 +11,30 @@ XM2A fp inn tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u p
 XM2B fp inn tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inn device, matched to XM1B
 
 * folding sinks on the outp side
-XMS1P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger, 2 % wider than the bias reference, L=4u for matching
-XMS2P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
-XMS3P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
-XMS4P fp vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
-XMS5P fp vctl vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ CMFB finger, 1.02 uA at vctl = vbn, gm 11 uS
+XMS1P fp vbn vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 1.1 uA finger, 10 % wider than the bias reference, L=4u for matching
+XMS2P fp vbn vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 1.1 uA finger
+XMS3P fp vbn vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 1.1 uA finger
+XMS4P fp vctl vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ CMFB finger, two of five on vctl halve the common-mode error of mismatch
+XMS5P fp vctl vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ CMFB finger, 1.1 uA at vctl = vbn, gm 22 uS with XMS4P
 
 * folding sinks on the outn side
-XMS1N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger, 2 % wider than the bias reference, L=4u for matching
-XMS2N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
-XMS3N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
-XMS4N fn vbn vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ 1.02 uA finger
-XMS5N fn vctl vss vss sg13_hv_nmos w=4.08u l=4u ng=1 as=1.387p ad=1.387p ps=8.84u pd=8.84u $ CMFB finger, 1.02 uA at vctl = vbn, gm 11 uS
+XMS1N fn vbn vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 1.1 uA finger, 10 % wider than the bias reference, L=4u for matching
+XMS2N fn vbn vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 1.1 uA finger
+XMS3N fn vbn vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 1.1 uA finger
+XMS4N fn vctl vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ CMFB finger, two of five on vctl
+XMS5N fn vctl vss vss sg13_hv_nmos w=4.4u l=4u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u $ CMFB finger, 1.1 uA at vctl = vbn, gm 22 uS with XMS4P
 
 * NMOS cascodes
-XMNCP outp vbnc fp vss sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.88u pd=33.88u $ 2.8 uA, weak inversion for a high folding pole, L=2u for gm/gds 190
-XMNCN outn vbnc fn vss sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.88u pd=33.88u $ 2.8 uA, matched to XMNCP
+XMNCP outp vbnc fp vss sg13_hv_nmos w=19u l=2u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u $ 3.2 uA, weak inversion for a high folding pole, L=2u for gm/gds 190
+XMNCN outn vbnc fn vss sg13_hv_nmos w=19u l=2u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u $ 3.2 uA, matched to XMNCP
 
 * PMOS cascodes
-XMPCP outp vbpc topp vdd sg13_hv_pmos w=8.3u l=1u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u $ 2.8 uA, Vdsat 0.14 V for swing to vdd-0.5 V
-XMPCN outn vbpc topn vdd sg13_hv_pmos w=8.3u l=1u ng=1 as=2.822p ad=2.822p ps=17.28u pd=17.28u $ 2.8 uA, matched to XMPCP
+XMPCP outp vbpc topp vdd sg13_hv_pmos w=9.5u l=1u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u $ 3.2 uA, Vdsat 0.14 V for swing to vdd-0.5 V
+XMPCN outn vbpc topn vdd sg13_hv_pmos w=9.5u l=1u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u $ 3.2 uA, matched to XMPCP
 
 * top sources
-XMPSP topp vbp vdd vdd sg13_hv_pmos w=8.46u l=2u ng=1 as=2.876p ad=2.876p ps=17.6u pd=17.6u $ 2.8 uA, half tail plus half DAC plus 0.5 uA, width trimmed for edge effects
-XMPSN topn vbp vdd vdd sg13_hv_pmos w=8.46u l=2u ng=1 as=2.876p ad=2.876p ps=17.6u pd=17.6u $ 2.8 uA, matched to XMPSP
+XMPSP topp vbp vdd vdd sg13_hv_pmos w=9.66u l=2u ng=1 as=3.284p ad=3.284p ps=20u pd=20u $ 3.2 uA, half tail plus half DAC plus 0.9 uA so a cascode keeps 0.3 uA through an input edge at any code
+XMPSN topn vbp vdd vdd sg13_hv_pmos w=9.66u l=2u ng=1 as=3.284p ad=3.284p ps=20u pd=20u $ 3.2 uA, matched to XMPSP
 
 * estimated wire loads
 Cw_outp outp vss 15f
