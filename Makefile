@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all sim test pytest signoff clean review-phases-off review-iref-late
 
 all: build/novica_trim.vvp
 
@@ -17,6 +17,13 @@ build/novica_trim.vvp: rtl/novica_trim.sv
 # chain bench at one corner
 sim: all
 	$(SIGNOFF) sim signoff/novica.toml chain --corner $(CORNER)
+
+# review runs kept out of CI, at the cold slow corner
+review-phases-off: all
+	$(SIGNOFF) sim signoff/novica.toml chain --corner ss_cold --samples 0 --at phases_in_trim=0 --out build/review-phases-off
+
+review-iref-late: all
+	$(SIGNOFF) sim signoff/novica.toml chain --corner ss_cold --samples 0 --at iref_delay=30e-6 --out build/review-iref-late
 
 pytest:
 	$(PYTHON) -m pytest -q tests

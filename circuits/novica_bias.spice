@@ -39,8 +39,8 @@ XRN ngate vbn vss rhigh w=0.5u l=2.5u b=0 $ 11 kOhm at ss_cold, low because Cc a
 XCN vss vbn vss vss sg13_hv_nmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 1.5 pF to vss, with the column gates near 0.3 us at ss_cold
 XRNC cascn vbnc vss rhigh w=0.5u l=25.5u b=0 $ 110 kOhm at ss_cold, the XN3 diode adds 400 kOhm
 XCNC vss vbnc vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 0.6 pF to vss
-XRP pgate vbp vss rhigh w=0.5u l=3.5u b=0 $ 30 kOhm at ss_cold, 1 us with 32 pF of line
-XCP vdd vbp vdd vdd sg13_hv_pmos w=30u l=30u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ 4 pF to vdd, damps the follower with a light line
+XRP pgate vbp vss rhigh w=0.5u l=3.5u b=0 $ 15 kOhm at ss_cold, 0.9 us with the trim DACs of eight columns on the line
+XCP vdd vbp vdd vdd sg13_hv_pmos w=36u l=36u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u $ 6 pF to vdd, damps the follower when the line is light
 XRPC cascp vbpc vss rhigh w=0.5u l=25.5u b=0 $ 110 kOhm at ss_cold, the XP4 diode adds 550 kOhm
 XCPC vdd vbpc vdd vdd sg13_hv_pmos w=13.5u l=13.5u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u $ 0.8 pF to vdd
 

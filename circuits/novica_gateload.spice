@@ -15,10 +15,10 @@ XMSP fp vbn vss vss sg13_hv_nmos w=22u l=4u ng=5 as=7.48p ad=7.48p ps=47.4u pd=4
 XMSN fn vbn vss vss sg13_hv_nmos w=22u l=4u ng=5 as=7.48p ad=7.48p ps=47.4u pd=47.4u $ five sink fingers of the other side
 
 * cascodes and top sources
-XMNCP outp vbnc fp vss sg13_hv_nmos w=17.8u l=2u ng=1 as=6.052p ad=6.052p ps=36.28u pd=36.28u $ copy of the NMOS cascode
-XMNCN outn vbnc fn vss sg13_hv_nmos w=17.8u l=2u ng=1 as=6.052p ad=6.052p ps=36.28u pd=36.28u $ copy of the NMOS cascode
-XMPCP outp vbpc topp vdd sg13_hv_pmos w=8.9u l=1u ng=1 as=3.026p ad=3.026p ps=18.48u pd=18.48u $ copy of the PMOS cascode
-XMPCN outn vbpc topn vdd sg13_hv_pmos w=8.9u l=1u ng=1 as=3.026p ad=3.026p ps=18.48u pd=18.48u $ copy of the PMOS cascode
+XMNCP outp vbnc fp vss sg13_hv_nmos w=19u l=2u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u $ copy of the NMOS cascode
+XMNCN outn vbnc fn vss sg13_hv_nmos w=19u l=2u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u $ copy of the NMOS cascode
+XMPCP outp vbpc topp vdd sg13_hv_pmos w=9.5u l=1u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u $ copy of the PMOS cascode
+XMPCN outn vbpc topn vdd sg13_hv_pmos w=9.5u l=1u ng=1 as=3.23p ad=3.23p ps=19.68u pd=19.68u $ copy of the PMOS cascode
 XMPSP topp vbp vdd vdd sg13_hv_pmos w=9.66u l=2u ng=1 as=3.284p ad=3.284p ps=20u pd=20u $ copy of a top source
 XMPSN topn vbp vdd vdd sg13_hv_pmos w=9.66u l=2u ng=1 as=3.284p ad=3.284p ps=20u pd=20u $ copy of a top source
 
@@ -26,8 +26,11 @@ XMPSN topn vbp vdd vdd sg13_hv_pmos w=9.66u l=2u ng=1 as=3.284p ad=3.284p ps=20u
 XEQP outp vdd vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS passes vcm with 1.6 V of drive, carries the column's common-mode current
 XEQN outn vdd vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same on outn
 
+* CMFB sense capacitors of both sides as one, on vbn while eq holds vctl there
+XCC vbn outp cap_cmim w=11.49u l=11.49u $ both Cc, 200 fF, couples the output common mode into vbn
+
 * CMFB refresh of both sides as one capacitor
-XCR cr vbn cap_cmim w=8.11u l=8.11u $ both Cr, 100 fF, top plate on vbn in both phases while vctl sits on vbn
+XCR vbn cr cap_cmim w=8.11u l=8.11u $ both Cr, 100 fF, top plate on vbn in both phases while vctl sits on vbn
 XRV cr phi1 vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ refresh switch to vcm in phi1
 XRS cr phi1 outp vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ share switch to the output outside phi1
 
