@@ -2,5 +2,76 @@ Design notes
 ============
 
 Each entry records a design failure met while building the channel, with its cause and the fix that was
-made. Figures name the run that showed them.
+made. Figures come from schematic simulations, and each names the bench that showed it.
 
+Cascode cut-off in slew
+-----------------------
+
+With the plan's currents (top sources 2.8 uA, sinks 5.1 uA) an NMOS cascode fell to 0.17 uA during a 50 ns
+input edge at trim code 111111 in the OTA's own slew bench. The CMFB fingers and the tail node take current
+away during the edge, which the plan's budget did not count. The top sources were raised to 3.2 uA and the
+sinks to 5.5 uA a side. The settle bench now reports at least 0.36 uA at code 111111 and 0.52 uA at code
+100000 at every corner.
+
+Comparator offset
+-----------------
+
+The first comparator, a latch with a clocked tail, showed about 8.5 mV of input offset sigma over mismatch
+seeds, because the latch's NMOS mismatch reached the input undivided. It was replaced by a double-tail design
+with a 12u/2u PMOS preamplifier pair ahead of the latch, which gives 1.55 mV sigma at tt over 16 seeds.
+
+Bias cell current
+-----------------
+
+The vcm buffer needs about 8 uA to absorb the 2.4 uA that 16 outputs can push into vcm during eq while
+staying within about 30 mV, and the vbn and vbp followers add 3 uA. The group therefore draws 15 to 17 uA
+against a budget of about 8 uA. A column with its share of the bias cell still draws about 42 uW at tt
+(chain bench), against the specification's 60 uW.
+
+vcm after power-up
+------------------
+
+vcm settles within 1 us after a 2.4 uA load step, but takes 8.4 to 9.9 us to settle after the supply ramp,
+because the OTAs pull vcm through the eq switches while the gate lines come up. The trim's 15 us wait covers
+this, and the chain bench prints vcm at the first strobe (vcm_strobe1_v). It is kept as an open point of the
+bias cell.
+
+Chain bench run time
+--------------------
+
+The first chain runs took 7.4 minutes at tt and 19.4 minutes at ss_cold, far over the 2 minutes planned. An
+operation count of a 10 us run at ss_cold showed 148 s of its 241 s in matrix factorisation. At 0 C the
+sparse solver rejected pivots below its absolute pivot tolerance of 1e-13, which leakage-sized conductances
+reach, and each rejection forced a new ordering. Half of the remaining time went into the seven gate loads,
+which repeated every finger of the OTA (43 devices each). The pivot tolerance was set to 1e-20 in the
+configuration's options, and each gate load now merges parallel fingers into one device of the same total
+width and keeps only what loads the shared lines (17 devices). The chain run at ss_cold now takes 5.0 minutes.
+The logic clock is stopped 1 us after the latest end of the search, because every clock event forces the
+analog solver to a new time point.
+
+Trim code bit order
+-------------------
+
+Icarus hands a multi-bit port to d_cosim with its most significant bit first. The first chain deck listed the
+code bits from bit 0, which would have fed the trim DAC a bit-reversed code. The A-device now lists code[5]
+first.
+
+Clock thresholds of the input bridge
+------------------------------------
+
+With different in_low and in_high levels on the adc_bridge, the logic clock passes through the unknown state
+on every edge and the logic counts each edge twice, so done came after 136.5 clocks instead of 273. Both
+levels are set to half of vddd.
+
+Inputs ahead of the supply
+--------------------------
+
+The first chain deck held the pixel and reference lines at 1.75 V from time zero while the supply ramped from
+zero, which forward-biased the input TGs' junctions (86 uA from vinp at the first time point). The lines now
+ramp up with the supply.
+
+Supply decoupling in the settle bench
+-------------------------------------
+
+At ff_cold with the code forced to 000000, the settle bench stopped with "timestep too small" during the
+supply ramp. A 100 pF decoupling capacitor on each bench supply removes the stop.

@@ -49,4 +49,94 @@ make test    # the Python tests, then signoff run on every configuration in sign
 and fails unless every verdict is SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` installs what the checks need and runs
 `make test`.
 
-OPERATION_AND_FILES
+## Operation
+
+At power-up, and after every release of rst_n, the trim logic holds trim_en and eq high for 150 clocks of
+10 MHz while the bias lines and vcm settle. During the trim the input TGs are open, the Cs input plates and
+both summing nodes sit on vcm, and the OTA runs open loop with its outputs integrating its own offset current.
+For each of the six bits, from the MSB, the logic sets the bit, holds eq for 3 clocks (outputs on vcm, vctl on
+vbn), releases the outputs for 15 clocks, strobes the comparator for 2 clocks and clears the bit when comp
+says that outp is above outn. It then asserts eq once more, holds the code, drops trim_en and raises done,
+273 clocks after the release of rst_n. rst_n must stay low until vdd, vddd and iref are all up, and must be
+released within 10 us of that. With bypass high the search is skipped and the code stays at 100000.
+
+novica_phase enters run mode at the first rising edge of phi1 after trim_en falls, so the first frame always
+starts with a whole reset phase. In run mode phi1 (1.5 us of a 5 us line) closes the reset TG across each Cf
+while each Cs samples the reset level, and phi2 places the charge on Cf, so that outp minus outn equals
+4 (Vrst minus Vsig). The ADC samples the outputs 3 us after the pixel step. The CMFB refreshes Cr to vcm and
+vbn in phi1 and places it across Cc in phi2.
+
+| Mode | trim_en | eq | input TGs and plates | summing nodes | outputs | CMFB |
+|---|---|---|---|---|---|---|
+| wait | high | high | open, plates on vcm | on vcm | on vcm | held, vctl on vbn |
+| bit cycle | high | 0.3 us high | open, plates on vcm | on vcm | integrate | held |
+| run | low | low | closed | virtual ground | signal | phi1 refresh, phi2 share |
+
+## Ports of the column
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vinp | input | 0.5 to 2.5 V | column line from the pixel |
+| vinn | input | 0.5 to 2.5 V | reference line |
+| outp, outn | output | vcm plus or minus 1.0 V | to the ADC, 1 pF each |
+| phi1, phi2 | input | vdd | reset and amplify phases, non-overlapping |
+| trim_en, eq, strobe, c0 to c5 | input | vddd | from novica_trim through kit buffers |
+| comp | output | vddd | comparator decision to novica_trim |
+| vbp, vbpc, vbn, vbnc, vcm | input | analog | gate lines and common-mode reference from novica_bias |
+| vdd, vddd, vss | supply | 3.3 V, 1.2 V, 0 V | |
+
+novica_trim has the inputs clk, rst_n, bypass and comp, and the outputs trim_en, eq, strobe, code[5:0] and done.
+The bias cell takes iref (1 uA into the cell) and serves eight columns.
+
+## Blocks
+
+Each leaf block is one hand-written SPICE file in `circuits/` with the reason for each size beside the device.
+`circuits/novica_trimdac.spice` is written by `circuits/make_trimdac.py`. `circuits/novica_column.spice` wires
+one column from the leaves and is included by the benches.
+
+| Block | Contents |
+|---|---|
+| novica_bias | cascoded mirror from iref, four gate lines each through rhigh and a MOS capacitor to its own rail, vcm from an rhigh divider through a buffer |
+| novica_ota | folded cascode, PMOS input pair of 4 uA, NMOS folding sinks with part on vctl, cascoded PMOS top sources |
+| novica_cmfb | switched-capacitor CMFB (Cc 100 fF, Cr 50 fF) with an eq switch from vctl to vbn |
+| novica_caparray | Cs of 4 units and Cf of 1 unit a side, unit 0.25 pF cap_cmim |
+| novica_tgate | hv transmission gate with its own complement inverter |
+| novica_phase | hv switch-control logic and the run flip-flop clocked by phi1 |
+| novica_trimdac | 6-bit binary current steering into the folding nodes, units of six stacked 0.5u/10u devices on vbp |
+| novica_comparator | double-tail clocked comparator with a hold latch and an output stage on vddd |
+| novica_lsup | 1.2 V to 3.3 V cross-coupled level shifter |
+| novica_gateload | the devices of one column on the shared lines, at their operating point, with the eq current and CMFB refresh |
+| novica_trim | `rtl/novica_trim.sv`, wait counter, bit sequencer and 6-bit SAR register |
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. Each drives its inputs through a source impedance with real
+edges, loads each output with a 1 pF cap_cmim, and the transient ones start from zero supply. `signoff` supplies
+the models, corners and mismatch samples.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| chain | bias cell, one column, seven gate loads and the trim logic through d_cosim, power-up, trim and four frames (zero, +full scale, -full scale, zero) | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
+| settle | one column with forced code, 0.5 V differential steps of both signs | error_pct, gain_error_pct, casc_min_ua |
+| stability | .ac loop gain in reset and amplify, and of the common-mode loop with the CMFB held in share | pm_diff_deg, pm_cm_deg, out_cm_error_mv |
+| noise | .noise in reset and amplify at 85 C, estimate from three variances | noise_uv and its parts, rhigh_noise_ratio |
+| xtalk | two columns and six gate loads, victim at half scale, aggressor stepping full scale both ways | shift_mv |
+
+The offset is the settled differential output of a frame with equal reset and signal levels, divided by 4,
+and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
+differential voltage across the two Cs in reset from f0 = 1/(2 pi dt) upward, with dt = 3.1 us between the
+reset sample and the ADC sample, the amplify-phase output noise from f0 upward divided by 16, and the OTA's
+input-referred noise below f0 divided by 16. The noise bench gives no figure when its operating point's
+output common mode is more than 20 mV from vcm, or when rhigh does not make its thermal noise.
+
+Two review runs are kept out of CI: `make review-phases-off` runs the chain bench at ss_cold with phi1 and
+phi2 held low through the trim, and `make review-iref-late` runs it with iref arriving 30 us late and rst_n
+released 2 us after it.
+
+## Open items
+
+Every row of the specification that is not met, and every part not yet built, is listed in `signoff/pending`,
+which `make test` prints. Not built yet are the drawn OTA, CMFB and capacitor array with their extracted runs,
+the error model, the logic's bench and flow, the four planted faults, the corner crossings and the datasheet.
+The design review is kept in `doc/design_review.rst` and the design failures met so far in
+`doc/design_notes.rst`.
