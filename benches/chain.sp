@@ -5,8 +5,11 @@ NOVICA chain: bias cell, one column, seven gate loads and the trim logic
 .param vdd=3.3 vddd=1.2 trim_bypass=0
 * iref_delay moves the global current, and with it the release of rst_n, later by whole lines
 .param iref_delay=0 phases_in_trim=1
-.param t0={iref_delay} t_rst={iref_delay+2u} t_end={iref_delay+50u}
-.param iref_value=1u vrst=1.75 fs=0.5 clock_cycles={(iref_delay+31u)/100n}
+* release_delay moves the release of rst_n within a line, and frame_delay moves the frames by whole lines
+.param release_delay=0 frame_delay=0
+.param t0={iref_delay} tf={iref_delay+frame_delay} t_rst={iref_delay+2u+release_delay} t_end={iref_delay+frame_delay+50u}
+.param iref_value=1u vrst=1.75 fs=0.5 clock_cycles={(iref_delay+release_delay+31u)/100n}
+.param vrst_p={vrst} vrst_n={vrst} third_sign=1
 
 * supplies ramp from zero in 1 us
 Vsup sup 0 pwl(0 0 1u {vdd})
@@ -38,17 +41,17 @@ Xload7 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
 * line phases, 5 us a line, phi1 1.5 us
 Vphi1 phi1_s 0 pulse(0 {vdd*phases_in_trim} 5u 5n 5n 1.495u 5u)
 Vphi2 phi2_s 0 pulse(0 {vdd*phases_in_trim} 6.55u 5n 5n 3.39u 5u)
-Vphi1_run phi1_r 0 pulse(0 {vdd} {t0+30u} 5n 5n 1.495u 5u)
-Vphi2_run phi2_r 0 pulse(0 {vdd} {t0+31.55u} 5n 5n 3.39u 5u)
+Vphi1_run phi1_r 0 pulse(0 {vdd} {tf+30u} 5n 5n 1.495u 5u)
+Vphi2_run phi2_r 0 pulse(0 {vdd} {tf+31.55u} 5n 5n 3.39u 5u)
 Bphi1 phi1_b 0 v={max(v(phi1_s), v(phi1_r))}
 Bphi2 phi2_b 0 v={max(v(phi2_s), v(phi2_r))}
 Rphi1 phi1_b phi1 500
 Rphi2 phi2_b phi2 500
 
 * pixel and reference lines come up with the supply, then zero, +full scale, -full scale, zero
-Vinp vinp_s 0 pwl(0 0 1u {vrst} {t0+36.6u} {vrst} {t0+36.65u} {vrst-fs} {t0+40u} {vrst-fs} {t0+40.05u} {vrst}
-+ {t0+41.6u} {vrst} {t0+41.65u} {vrst+fs} {t0+45u} {vrst+fs} {t0+45.05u} {vrst})
-Vinn vinn_s 0 pwl(0 0 1u {vrst})
+Vinp vinp_s 0 pwl(0 0 1u {vrst_p} {tf+36.6u} {vrst_p} {tf+36.65u} {vrst_p-fs} {tf+40u} {vrst_p-fs} {tf+40.05u} {vrst_p}
++ {tf+41.6u} {vrst_p} {tf+41.65u} {vrst_p+fs*third_sign} {tf+45u} {vrst_p+fs*third_sign} {tf+45.05u} {vrst_p})
+Vinn vinn_s 0 pwl(0 0 1u {vrst_n})
 Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
 Cinp vinp 0 1p
@@ -129,26 +132,26 @@ Cdone done 0 5f
 .meas tran vbnc_final find v(vbnc) at={t_end-0.1u}
 
 * frames, sampled 3 us after each step
-.meas tran vdiff_frame1 find par('v(outp)-v(outn)') at={t0+34.6u}
-.meas tran vdiff_frame2 find par('v(outp)-v(outn)') at={t0+39.6u}
-.meas tran vdiff_frame3 find par('v(outp)-v(outn)') at={t0+44.6u}
-.meas tran vdiff_frame4 find par('v(outp)-v(outn)') at={t0+49.6u}
-.meas tran vin_frame1 find par('v(vinp)-v(vinn)') at={t0+34.6u}
-.meas tran vin_frame2 find par('v(vinp)-v(vinn)') at={t0+39.6u}
-.meas tran vin_frame3 find par('v(vinp)-v(vinn)') at={t0+44.6u}
-.meas tran vin_frame4 find par('v(vinp)-v(vinn)') at={t0+49.6u}
-.meas tran vrst_frame1 find par('v(vinp)-v(vinn)') at={t0+31.4u}
-.meas tran vrst_frame2 find par('v(vinp)-v(vinn)') at={t0+36.4u}
-.meas tran vrst_frame3 find par('v(vinp)-v(vinn)') at={t0+41.4u}
-.meas tran vrst_frame4 find par('v(vinp)-v(vinn)') at={t0+46.4u}
-.meas tran cm_frame1 find par('(v(outp)+v(outn))/2-v(vcm)') at={t0+34.6u}
-.meas tran vcm_frame1 find v(vcm) at={t0+34.6u}
+.meas tran vdiff_frame1 find par('v(outp)-v(outn)') at={tf+34.6u}
+.meas tran vdiff_frame2 find par('v(outp)-v(outn)') at={tf+39.6u}
+.meas tran vdiff_frame3 find par('v(outp)-v(outn)') at={tf+44.6u}
+.meas tran vdiff_frame4 find par('v(outp)-v(outn)') at={tf+49.6u}
+.meas tran vin_frame1 find par('v(vinp)-v(vinn)') at={tf+34.6u}
+.meas tran vin_frame2 find par('v(vinp)-v(vinn)') at={tf+39.6u}
+.meas tran vin_frame3 find par('v(vinp)-v(vinn)') at={tf+44.6u}
+.meas tran vin_frame4 find par('v(vinp)-v(vinn)') at={tf+49.6u}
+.meas tran vrst_frame1 find par('v(vinp)-v(vinn)') at={tf+31.4u}
+.meas tran vrst_frame2 find par('v(vinp)-v(vinn)') at={tf+36.4u}
+.meas tran vrst_frame3 find par('v(vinp)-v(vinn)') at={tf+41.4u}
+.meas tran vrst_frame4 find par('v(vinp)-v(vinn)') at={tf+46.4u}
+.meas tran cm_frame1 find par('(v(outp)+v(outn))/2-v(vcm)') at={tf+34.6u}
+.meas tran vcm_frame1 find v(vcm) at={tf+34.6u}
 
 * supply currents over the four frames
-.meas tran i_col avg i(vi_col) from={t0+30u} to={t0+50u}
-.meas tran i_bias avg i(vi_bias) from={t0+30u} to={t0+50u}
-.meas tran i_ref avg i(vi_ref) from={t0+30u} to={t0+50u}
-.meas tran i_cold avg i(vi_cold) from={t0+30u} to={t0+50u}
+.meas tran i_col avg i(vi_col) from={tf+30u} to={tf+50u}
+.meas tran i_bias avg i(vi_bias) from={tf+30u} to={tf+50u}
+.meas tran i_ref avg i(vi_ref) from={tf+30u} to={tf+50u}
+.meas tran i_cold avg i(vi_cold) from={tf+30u} to={tf+50u}
 .meas tran supply_v param={vdd}
 .meas tran supply_vddd param={vddd}
 .end
