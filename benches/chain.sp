@@ -153,5 +153,7 @@ Cdone done 0 5f
 .meas tran i_ref avg i(vi_ref) from={tf+30u} to={tf+50u}
 .meas tran i_cold avg i(vi_cold) from={tf+30u} to={tf+50u}
 .meas tran supply_v param={vdd}
+* with the search bypassed there are no strobes, and the post script leaves out what they mark
+.meas tran trim_bypassed param={trim_bypass}
 .meas tran supply_vddd param={vddd}
 .end

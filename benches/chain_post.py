@@ -84,16 +84,25 @@ def figures(measures):
     result["trim_code"] = code
     result["code_at_rail"] = int(code in (0, 63))
 
-    # common mode during the search and in the first frame
+    # common mode and bias lines in the first frame
+    result["cm_frame1_mv"] = need(measures, "cm_frame1") * 1e3
+    result["vcm_frame1_v"] = need(measures, "vcm_frame1")
+
+    # a bypassed search makes no strobes, so there is nothing to read at them
+    bypassed = need(measures, "trim_bypassed")
+    if bypassed not in (0, 1):
+        raise FigureError(f"measure trim_bypassed is {bypassed:g}, not 0 or 1")
+    if bypassed:
+        return result
+
+    # common mode during the search
     strobes = [need(measures, f"cm_strobe{index}") * 1e3 for index in range(1, STROBES + 1)]
     for index, value in enumerate(strobes, 1):
         result[f"cm_strobe{index}_mv"] = value
     result["cm_strobe_worst_mv"] = worst(strobes)
-    result["cm_frame1_mv"] = need(measures, "cm_frame1") * 1e3
 
     # bias lines at the first strobe
     result["vcm_strobe1_v"] = need(measures, "vcm_strobe1")
-    result["vcm_frame1_v"] = need(measures, "vcm_frame1")
     for line in LINES:
         result[f"{line}_dev_mv"] = (need(measures, f"{line}_strobe1") - need(measures, f"{line}_final")) * 1e3
     return result

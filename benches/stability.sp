@@ -77,6 +77,9 @@ Lcc_p outp ccp 1G
 Lcc_n outn ccn 1G
 
 .control
+* the kit-wide pivot tolerance of 1e-20 speeds the chain transient but lets the amplify-phase operating
+* point at ss_cold fall to a wrong solution, so this bench goes back to ngspice's default
+option pivtol=1e-13
 op
 let supply = v(vdd)
 set supply_v = "$&supply"

@@ -75,3 +75,20 @@ Supply decoupling in the settle bench
 
 At ff_cold with the code forced to 000000, the settle bench stopped with "timestep too small" during the
 supply ramp. A 100 pF decoupling capacitor on each bench supply removes the stop.
+
+Amplify-phase operating point at ss_cold
+----------------------------------------
+
+In the full run ``signoff run signoff/novica.toml`` (schematic), the stability bench at ss_cold gave no
+margins: its second operating point, with the reset TGs open and Cr across Cc, failed gmin and source
+stepping, and the transient fallback left the output common mode 445 mV below vcm. The cause was the pivot
+tolerance of 1e-20 that the configuration sets for the chain transient's speed. The stability bench sets
+ngspice's default of 1e-13 in its own control block; at ss_cold both operating points then sit 5.7 mV from
+vcm, with 91.5 degrees of differential and 88.2 degrees of common-mode margin.
+
+Chain run with the search bypassed
+----------------------------------
+
+In the same full run, every chain run with trim_bypass = 1 gave no figure, because the post script asked for
+the common mode at the six strobes that a bypassed search never makes. The bench now prints trim_bypassed,
+and the post script leaves out the strobe figures only when it reads 1.

@@ -113,8 +113,11 @@ listed in signoff/pending.
      - A trim at 0 C with a 3-sigma pair mismatch leaves more than 1 mV at the input once the die warms to
        85 C, because the DAC current does not track the pair's gm.
      - misses the offset row after warm-up
-     - STATUS_S2_FIX
-     - STATUS_S2_COVER
+     - The input pair is 32 um2 a side, so 3 sigma of its threshold offset is 3.4 mV at the OTA (kit delvto
+       4.5 mV um over the square root of the area), and the trim corrects about 10 codes of it. The drift is
+       budgeted as the correction's share of the pair's gm/I change from 0 C to 85 C, about 0.2 mV at the input.
+     - drift bench: the best code at 0 C run at 85 C and the reverse, with a 3.4 mV pair offset of either sign;
+       the project's row offset_drift (limit 1 mV) at tt, ss_hot and ff_cold
      - STATUS_S2
    * - S3
      - The rows are never run on the extracted core, and layout capacitance on the summing nodes and outputs

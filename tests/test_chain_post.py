@@ -86,6 +86,29 @@ def test_garbled_measure_fails():
         figures(CASE.replace("i_col               =  1.000000e-05", "i_col = failed"))
 
 
+def without_strobes(text):
+    return "\n".join(line for line in text.splitlines() if "strobe" not in line)
+
+
+def test_bypassed_search_needs_no_strobes():
+    result = figures(without_strobes(with_values(trim_bypassed=1.0)))
+    assert result["offset_mv"] == pytest.approx(-1.0)
+    assert result["trim_code"] == 37
+    assert "cm_strobe_worst_mv" not in result
+
+
+def test_search_without_strobes_fails():
+    with pytest.raises(chain_post.FigureError):
+        figures(without_strobes(CASE))
+
+
+def test_bypass_flag_must_be_read():
+    with pytest.raises(chain_post.FigureError):
+        figures("\n".join(line for line in CASE.splitlines() if not line.startswith("trim_bypassed")))
+    with pytest.raises(chain_post.FigureError):
+        figures(with_values(trim_bypassed=0.5))
+
+
 def test_script_exits_nonzero_without_a_log(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/chain_post.py")], cwd=tmp_path,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)

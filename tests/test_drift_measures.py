@@ -1,0 +1,79 @@
+"""Drift bench search and figures on a stand-in whose offset is a known line in code and temperature"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = (ROOT / "benches/drift.sp").read_text()
+CONTROL = DECK[DECK.index(".control"):DECK.index(".endc") + len(".endc")]
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+STEP = 0.32e-3  # differential output per code, as the column shows at tt
+
+
+def harness(zero_cold=24.3, zero_hot=26.2, slope=STEP, with_outn=True):
+    """Output offset slope * (code - zero(T)), with zero(T) a line from 0 C to 85 C."""
+    drift = (zero_hot - zero_cold) / 85
+    lines = [
+        "drift search harness",
+        ".param code=32",
+        f"Bp outp 0 v={{{slope / 2}}}*({{code}}-{zero_cold}-{drift}*temper)",
+        "Rp outp 0 1k",
+    ]
+    if with_outn:
+        lines += [f"Bn outn 0 v={{{-slope / 2}}}*({{code}}-{zero_cold}-{drift}*temper)", "Rn outn 0 1k"]
+    return "\n".join(lines + [CONTROL, ".end", ""])
+
+
+def simulate(tmp_path, deck):
+    (tmp_path / "harness.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "harness.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    print("drift harness:", done.stdout[-600:])
+    values = {}
+    for name, value in re.findall(r"(?m)^(code_\w+|offset_\w+) = (.*)$", done.stdout):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            values[name] = None
+    return values
+
+
+def test_known_codes_and_offsets(tmp_path):
+    values = simulate(tmp_path, harness())
+    assert values["code_cold"] == 24
+    assert values["code_hot"] == 26
+    assert values["offset_cold_mv"] == pytest.approx(-0.024, abs=1e-4)
+    assert values["offset_warmed_mv"] == pytest.approx(-0.176, abs=1e-4)
+    assert values["offset_cooled_mv"] == pytest.approx(0.136, abs=1e-4)
+    assert values["offset_moved_mv"] == pytest.approx(-0.176, abs=1e-4)
+
+
+def test_worse_end_in_either_order(tmp_path):
+    values = simulate(tmp_path, harness(zero_hot=25.6))
+    assert values["offset_warmed_mv"] == pytest.approx(-0.128, abs=1e-4)
+    assert values["offset_cooled_mv"] == pytest.approx(0.136, abs=1e-4)
+    assert values["offset_moved_mv"] == pytest.approx(0.136, abs=1e-4)
+
+
+def test_search_with_the_code_slope_reversed(tmp_path):
+    values = simulate(tmp_path, harness(slope=-STEP))
+    assert values["code_cold"] == 24
+    assert values["code_hot"] == 26
+    assert values["offset_moved_mv"] == pytest.approx(0.176, abs=1e-4)
+
+
+def test_moved_offset_scales_with_the_drift(tmp_path):
+    small = simulate(tmp_path, harness(zero_cold=24.0, zero_hot=25.2))
+    large = simulate(tmp_path, harness(zero_cold=24.0, zero_hot=26.4))
+    assert small["offset_moved_mv"] == pytest.approx(-0.096, abs=1e-4)
+    assert large["offset_moved_mv"] == pytest.approx(-0.192, abs=1e-4)
+
+
+def test_missing_output_gives_no_figure(tmp_path):
+    values = simulate(tmp_path, harness(with_outn=False))
+    assert values.get("offset_moved_mv") is None

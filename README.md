@@ -121,6 +121,7 @@ the models, corners and mismatch samples.
 | stability | .ac loop gain in reset and amplify, and of the common-mode loop with the CMFB held in share | pm_diff_deg, pm_cm_deg, out_cm_error_mv |
 | noise | .noise in reset and amplify at 85 C, estimate from three variances | noise_uv and its parts, rhigh_noise_ratio |
 | xtalk | two columns and six gate loads, victim at half scale, aggressor stepping full scale both ways | shift_mv |
+| drift | one column with forced code and a fixed pair offset; the best code at 0 C run at 85 C, and the reverse | offset_moved_mv, code_cold, code_hot, offset_warmed_mv, offset_cooled_mv |
 
 The offset is the settled differential output of a frame with equal reset and signal levels, divided by 4,
 and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
@@ -129,9 +130,20 @@ reset sample and the ADC sample, the amplify-phase output noise from f0 upward d
 input-referred noise below f0 divided by 16. The noise bench gives no figure when its operating point's
 output common mode is more than 20 mV from vcm, or when rhigh does not make its thermal noise.
 
-Two review runs are kept out of CI: `make review-phases-off` runs the chain bench at ss_cold with phi1 and
-phi2 held low through the trim, and `make review-iref-late` runs it with iref arriving 30 us late and rst_n
-released 2 us after it.
+The drift bench searches the best code at 0 C with a 3.4 mV threshold offset (3 sigma of the input pair) in
+series with the input pair, runs the column with that code at 85 C, does the reverse, and reports the worse
+offset as offset_moved_mv (row offset_drift of `signoff/novica.toml`, both signs of the offset).
+
+Review runs kept out of CI, each through `signoff sim` into its own folder under `build/`:
+
+| Target | Run |
+|---|---|
+| `make review-phases-off` | chain at ss_cold with phi1 and phi2 held low through the trim |
+| `make review-iref-late` | chain at ss_cold with iref 30 us late and rst_n released 2 us after it |
+| `make review-done-phi1` | chain at ss_cold with the trim ending 0.3 us before phi1 ends, the lines 1 V apart |
+| `make review-done-phi2` | chain at ss_cold with the trim ending in mid-phi2, the lines 1 V apart |
+| `make review-settle-codes` | settle at ss_hot and ff_cold with the code forced to 0 and 63 |
+| `make review` | all of the above |
 
 ## Open items
 
