@@ -91,21 +91,25 @@ noise v(csp,csn) vinp dec 20 1 1G
 setplot noise1
 wrdata noise_reset.txt onoise_spectrum
 
-* amplify: differential output
-alter vrst dc=0
-noise v(outp,outn) vinp dec 20 1 1G
-setplot noise3
-wrdata noise_amp.txt onoise_spectrum
-
-* amplify: OTA noise at its own input
+* reset: OTA noise at its own input, with the OTA in unity feedback through the closed reset TGs; in the
+* amplify phase the summing nodes have only the bench's 1 GH path at DC, which resonates near 4 Hz and would
+* enter the band below f0
 alter vinp ac=0
 alter vnin ac=1
 noise v(outp,outn) vnin dec 20 1 1G
-setplot noise5
+setplot noise3
 wrdata noise_in.txt inoise_spectrum
 
-* rhigh thermal density at 1 kHz, the tenth point of the sweep
+* amplify: differential output
+alter vrst dc=0
 alter vnin ac=0
+alter vinp ac=1
+noise v(outp,outn) vinp dec 20 1 1G
+setplot noise5
+wrdata noise_amp.txt onoise_spectrum
+
+* rhigh thermal density at 1 kHz, the tenth point of the sweep
+alter vinp ac=0
 alter vrt ac=1
 noise v(rtm) vrt dec 10 100 10k
 setplot noise7

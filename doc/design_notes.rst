@@ -92,3 +92,15 @@ Chain run with the search bypassed
 In the same full run, every chain run with trim_bypass = 1 gave no figure, because the post script asked for
 the common mode at the six strobes that a bypassed search never makes. The bench now prints trim_bypassed,
 and the post script leaves out the strobe figures only when it reads 1.
+
+Low band of the noise estimate
+------------------------------
+
+The second full run (``signoff run signoff/novica.toml``, schematic) gave 273.9 uV of noise at tt and 157 to
+166 uV at the other corners, and at tt 227.6 uV of it came from the OTA's noise below f0. The OTA's
+input-referred density was read in the amplify phase, where the summing nodes reach DC only through the
+bench's 1 GH inductors; these resonate with Cf and Cc near 4.5 Hz, inside the band from 1 Hz to f0, and at tt
+a sweep point fell on the peak (1.25 mV per root hertz). The density is now read in the reset phase, where
+the closed reset TGs hold the OTA in unity feedback, and it falls as a flicker spectrum from 11.9 uV per root
+hertz at 1 Hz. In ``signoff sim signoff/novica.toml noise --corner tt,ss_hot,ss_cold,ff_cold --at temp=85``
+the estimate is 146.6 to 159.5 uV, of which the low band gives 8.1 to 8.7 uV.
