@@ -78,6 +78,9 @@ Vrr rra 0 0.1
 Xrr rra 0 0 rhigh w=0.5u l=20u
 
 .control
+* the kit-wide pivot tolerance of 1e-20 speeds the chain transient but can leave an operating point on a wrong
+* solution (see the stability bench), so this bench goes back to ngspice's default
+option pivtol=1e-13
 op
 let out_cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
 let rhigh_r_ohm = -0.1/i(vrr)
@@ -100,8 +103,11 @@ noise v(outp,outn) vnin dec 20 1 1G
 setplot noise3
 wrdata noise_in.txt inoise_spectrum
 
-* amplify: differential output
+* amplify: differential output, from an operating point that is checked like the first
 alter vrst dc=0
+op
+let out_cm_error_amp_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
+print out_cm_error_amp_mv
 alter vnin ac=0
 alter vinp ac=1
 noise v(outp,outn) vinp dec 20 1 1G

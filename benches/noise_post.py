@@ -122,10 +122,11 @@ def logged(values, name):
 
 def check_bench(values, temperature):
     # Refuse a dead operating point and a resistor model that makes no thermal noise
-    error = logged(values, "out_cm_error_mv")
-    print(f"noise_post: output common-mode error of the operating point is {error:.3g} mV")
-    if abs(error) > CM_ERROR_LIMIT_MV:
-        raise SpectrumError(f"the output common mode is {error:.3g} mV from vcm, over {CM_ERROR_LIMIT_MV:g} mV, so no noise figure is given")
+    for name, phase in (("out_cm_error_mv", "reset"), ("out_cm_error_amp_mv", "amplify")):
+        error = logged(values, name)
+        print(f"noise_post: output common-mode error of the {phase} operating point is {error:.3g} mV")
+        if abs(error) > CM_ERROR_LIMIT_MV:
+            raise SpectrumError(f"the {phase} output common mode is {error:.3g} mV from vcm, over {CM_ERROR_LIMIT_MV:g} mV, so no noise figure is given")
     resistance = logged(values, "rhigh_r_ohm")
     expected = 4 * BOLTZMANN * (temperature + 273.15) * resistance / 2
     ratio = logged(values, "rhigh_vn2") / expected

@@ -40,14 +40,14 @@ Xbuf_strobe strobe low_s vddd 0 sg13g2_buf_1
 Xbuf_low code_low low_s vddd 0 sg13g2_buf_1
 Xbuf_high code_high high_s vddd 0 sg13g2_buf_1
 
-* victim at half scale every line, aggressor at zero, then -full scale, then +full scale
-Vvic vic_s 0 pwl(0 {vrst} 11.6u {vrst} 11.65u {vrst-fs/2} 15u {vrst-fs/2} 15.05u {vrst}
+* lines come up with the supply; victim at half scale every line, aggressor at zero, then -full scale, then +full scale
+Vvic vic_s 0 pwl(0 0 1u {vrst} 11.6u {vrst} 11.65u {vrst-fs/2} 15u {vrst-fs/2} 15.05u {vrst}
 + 16.6u {vrst} 16.65u {vrst-fs/2} 20u {vrst-fs/2} 20.05u {vrst}
 + 21.6u {vrst} 21.65u {vrst-fs/2} 25u {vrst-fs/2} 25.05u {vrst}
 + 26.6u {vrst} 26.65u {vrst-fs/2} 30u {vrst-fs/2} 30.05u {vrst})
-Vagg agg_s 0 pwl(0 {vrst} 21.6u {vrst} 21.65u {vrst-fs} 25u {vrst-fs} 25.05u {vrst}
+Vagg agg_s 0 pwl(0 0 1u {vrst} 21.6u {vrst} 21.65u {vrst-fs} 25u {vrst-fs} 25.05u {vrst}
 + 26.6u {vrst} 26.65u {vrst+fs} 30u {vrst+fs} 30.05u {vrst})
-Vref ref_s 0 {vrst}
+Vref ref_s 0 pwl(0 0 1u {vrst})
 Rvic vic_s vicp 10k
 Ragg agg_s aggp 10k
 Rvicn ref_s vicn 10k

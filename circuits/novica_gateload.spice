@@ -6,9 +6,20 @@ XMT tail vbp vdd vdd sg13_hv_pmos w=12.06u l=2u ng=1 as=4.1p ad=4.1p ps=24.8u pd
 XM1 fn vcm tail tail sg13_hv_pmos w=32u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ both halves of one pair device
 XM2 fp vcm tail tail sg13_hv_pmos w=32u l=1u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u $ both halves of the other pair device
 
-* trim DAC at mid-code
-XMDP fp vbp vdd vdd sg13_hv_pmos w=0.805u l=2u ng=1 as=0.274p ad=0.274p ps=2.29u pd=2.29u $ 0.3 uA into fp
-XMDN fn vbp vdd vdd sg13_hv_pmos w=0.805u l=2u ng=1 as=0.274p ad=0.274p ps=2.29u pd=2.29u $ 0.3 uA into fn
+* trim DAC at its reset code 100000: the six-high stacks of novica_trimdac with all 63 unit fingers,
+* because their 1890 um2 of gate area is the largest load a column puts on vbp
+XMDP1 dp1 vbp vdd vdd sg13_hv_pmos w=16u l=10u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ bit 5, 32 unit fingers of 0.5u/10u, 0.29 uA into fp
+XMDP2 dp2 vbp dp1 vdd sg13_hv_pmos w=16u l=10u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ series stage, same fingers as the first
+XMDP3 dp3 vbp dp2 vdd sg13_hv_pmos w=16u l=10u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ series stage, same fingers as the first
+XMDP4 dp4 vbp dp3 vdd sg13_hv_pmos w=16u l=10u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ series stage, same fingers as the first
+XMDP5 dp5 vbp dp4 vdd sg13_hv_pmos w=16u l=10u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ series stage, same fingers as the first
+XMDP6 fp vbp dp5 vdd sg13_hv_pmos w=16u l=10u ng=32 as=3.19p ad=3.04p ps=29.76u pd=28.16u $ series stage, same fingers as the first
+XMDN1 dn1 vbp vdd vdd sg13_hv_pmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ bits 0 to 4, 31 unit fingers of 0.5u/10u, 0.29 uA into fn
+XMDN2 dn2 vbp dn1 vdd sg13_hv_pmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ series stage, same fingers as the first
+XMDN3 dn3 vbp dn2 vdd sg13_hv_pmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ series stage, same fingers as the first
+XMDN4 dn4 vbp dn3 vdd sg13_hv_pmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ series stage, same fingers as the first
+XMDN5 dn5 vbp dn4 vdd sg13_hv_pmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ series stage, same fingers as the first
+XMDN6 fn vbp dn5 vdd sg13_hv_pmos w=15.5u l=10u ng=31 as=3.02p ad=3.02p ps=28.08u pd=28.08u $ series stage, same fingers as the first
 
 * folding sinks, the vctl fingers on vbn as during eq
 XMSP fp vbn vss vss sg13_hv_nmos w=22u l=4u ng=5 as=7.48p ad=7.48p ps=47.4u pd=47.4u $ five sink fingers of one side

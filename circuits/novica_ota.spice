@@ -6,7 +6,7 @@ XMT tail vbp vdd vdd sg13_hv_pmos w=12.06u l=2u ng=1 as=4.1p ad=4.1p ps=24.8u pd
 
 * input pair, common-centroid quad
 XM1A fn inp tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inp device, W=32u in all for gm 30 uS at ss_hot
-XM1B fn inp tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inp device, 32 um2 a side for 0.8 mV sigma
+XM1B fn inp tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inp device, 32 um2 a side: 0.8 mV sigma a side, 1.1 mV for the pair
 XM2A fp inn tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inn device, matched to XM1A
 XM2B fp inn tail tail sg13_hv_pmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ half of the inn device, matched to XM1B
 

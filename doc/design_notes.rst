@@ -104,3 +104,20 @@ a sweep point fell on the peak (1.25 mV per root hertz). The density is now read
 the closed reset TGs hold the OTA in unity feedback, and it falls as a flicker spectrum from 11.9 uV per root
 hertz at 1 Hz. In ``signoff sim signoff/novica.toml noise --corner tt,ss_hot,ss_cold,ff_cold --at temp=85``
 the estimate is 146.6 to 159.5 uV, of which the low band gives 8.1 to 8.7 uV.
+
+Trim DAC missing from the gate load
+-----------------------------------
+
+A read of the netlists showed that novica_gateload stood in for each neighbour's trim DAC with one 0.8 um by
+2 um device a side, while novica_trimdac puts 63 unit fingers in six-high stacks, 1890 um2 of gate, on vbp.
+The chain and crosstalk benches therefore saw the vbp line of the group far lighter than it is, although the
+sizing of the vbp filter counted eight DACs. The gate load now carries the DAC's stacks at the reset code
+100000 (32 units into fp, 31 into fn). ``signoff sim signoff/novica.toml chain --corner ss_cold --samples 0``
+(schematic) then gives vbp within 0.006 mV of its final value at the first strobe, code 31, offset -0.040 mV
+and function error 0.062 %, and the crosstalk bench at ss_cold 0.013 mV.
+
+Lines ahead of the supply in the crosstalk bench
+------------------------------------------------
+
+The crosstalk bench still held its pixel and reference lines at 1.75 V from time zero, the fault recorded
+above for the chain bench. Its lines now ramp up with the supply.

@@ -1,11 +1,10 @@
 """Drift bench search and figures on a stand-in whose offset is a known line in code and temperature"""
 
-import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from spice_harness import printed_values, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = (ROOT / "benches/drift.sp").read_text()
@@ -31,16 +30,7 @@ def harness(zero_cold=24.3, zero_hot=26.2, slope=STEP, with_outn=True):
 
 
 def simulate(tmp_path, deck):
-    (tmp_path / "harness.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "harness.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    print("drift harness:", done.stdout[-600:])
-    values = {}
-    for name, value in re.findall(r"(?m)^(code_\w+|offset_\w+) = (.*)$", done.stdout):
-        try:
-            values[name] = float(value)
-        except ValueError:
-            values[name] = None
-    return values
+    return printed_values(run_deck(tmp_path, deck, "drift").stdout)
 
 
 def test_known_codes_and_offsets(tmp_path):

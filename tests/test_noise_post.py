@@ -78,7 +78,7 @@ def test_bad_dt_fails():
     assert "noise_uv" not in values
 
 
-@pytest.mark.parametrize("case", ["noise_railed", "noise_silent_rhigh", "noise_no_log"])
+@pytest.mark.parametrize("case", ["noise_railed", "noise_railed_amp", "noise_silent_rhigh", "noise_no_log"])
 def test_untrusted_bench_gives_no_figure(case):
     done, values = run(case)
     assert done.returncode != 0

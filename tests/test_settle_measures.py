@@ -2,10 +2,10 @@
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from spice_harness import printed_values, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURES = [line for line in (ROOT / "benches/settle.sp").read_text().splitlines() if line.startswith(".meas")]
@@ -35,17 +35,9 @@ def waveforms(settled1=2.0, at3us1=2.001, at3us2=0.0004, p_dip=0.5e-6, n_dip=2e-
 
 
 def simulate(tmp_path, deck):
-    (tmp_path / "harness.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "harness.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    print("settle harness:", done.stdout[-400:])
-    values = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
-        try:
-            values[name.lower()] = float(value)
-        except ValueError:
-            values[name.lower()] = None
+    done = run_deck(tmp_path, deck, "settle")
     failed = re.findall(r"(?m)^\s*\.meas\S*\s+tran\s+(\w+).*failed", done.stdout + done.stderr)
-    return values, failed
+    return printed_values(done.stdout), failed
 
 
 def test_error_against_the_final_value(tmp_path):

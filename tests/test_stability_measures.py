@@ -3,11 +3,11 @@
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from spice_harness import printed_values, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROL = re.search(r"(?ms)^\.control\b.*?^\.endc\b", (ROOT / "benches/stability.sp").read_text())[0]
@@ -55,10 +55,7 @@ def deck(pole2=2e6, reset_scale=0.0, vcm=0.0):
 
 
 def simulate(tmp_path, text):
-    (tmp_path / "harness.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "harness.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    print("stability harness:", done.stdout[-600:])
-    return {name.lower(): float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return printed_values(run_deck(tmp_path, text, "stability").stdout)
 
 
 def test_margin_of_a_known_loop(tmp_path):

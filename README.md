@@ -157,7 +157,7 @@ The offset is the settled differential output of a frame with equal reset and si
 and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
 differential voltage across the two Cs in reset from f0 = 1/(2 pi dt) upward, with dt = 3.1 us between the
 reset sample and the ADC sample, the amplify-phase output noise from f0 upward divided by 16, and the OTA's
-input-referred noise below f0, read in the reset phase, divided by 16. The noise bench gives no figure when its operating point's
+input-referred noise below f0, read in the reset phase, divided by 16. The noise bench gives no figure when either operating point's
 output common mode is more than 20 mV from vcm, or when rhigh does not make its thermal noise.
 
 The drift bench searches the best code at 0 C with a 3.4 mV threshold offset (3 sigma of the input pair) in
