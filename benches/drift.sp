@@ -45,8 +45,9 @@ Vphi2 phi2_s 0 pulse(0 {vdd} 6.55u 5n 5n 3.39u 5u)
 Rphi1 phi1_s phi1 500
 Rphi2 phi2_s phi2 500
 
-* trim held off: trim_en and eq drop at 8 us, run starts on the phi1 edge at 10 us
-Vtrim trim_s 0 pwl(0 0 1u {vdd} 8u {vdd} 8.01u 0)
+* trim held off: trim_en and eq drop at 18 us, no earlier than the logic's 15 us wait after the supply, and
+* run starts on the phi1 edge at 20 us
+Vtrim trim_s 0 pwl(0 0 1u {vdd} 18u {vdd} 18.01u 0)
 Rtrim trim_s trim_h 1k
 Req trim_s eq_h 1k
 
@@ -115,9 +116,9 @@ foreach pass 1 2
   alterparam code = 0
   reset
   option temp = $t_trim
-  tran 20n 14.7u
+  tran 20n 24.7u
   let vd = v(outp) - v(outn)
-  meas tran vd_first find vd at=14.6u
+  meas tran vd_first find vd at=24.6u
   set vd_zero = $&vd_first
   set code = 0
   foreach bit 32 16 8 4 2 1
@@ -126,9 +127,9 @@ foreach pass 1 2
     alterparam code = $trial_code
     reset
     option temp = $t_trim
-    tran 20n 14.7u
+    tran 20n 24.7u
     let vd = v(outp) - v(outn)
-    meas tran vd_trial find vd at=14.6u
+    meas tran vd_trial find vd at=24.6u
     let same_side = vd_trial * $vd_zero
     if same_side > 0
       set code = $trial_code
@@ -144,9 +145,9 @@ foreach pass 1 2
     alterparam code = $trial_code
     reset
     option temp = $t_trim
-    tran 20n 14.7u
+    tran 20n 24.7u
     let vd = v(outp) - v(outn)
-    meas tran vd_trial find vd at=14.6u
+    meas tran vd_trial find vd at=24.6u
     let closer = abs(vd_trial) - abs($vd_code)
     if closer < 0
       set code = $trial_code
@@ -156,9 +157,9 @@ foreach pass 1 2
   alterparam code = $code
   reset
   option temp = $t_use
-  tran 20n 14.7u
+  tran 20n 24.7u
   let vd = v(outp) - v(outn)
-  meas tran vd_use find vd at=14.6u
+  meas tran vd_use find vd at=24.6u
   let off_trim = 1000 * $vd_code / 4
   let off_use = 1000 * vd_use / 4
   if $pass = 1

@@ -36,15 +36,16 @@ Xload5 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
 Xload6 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
 Xload7 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
 
-* line phases, 5 us a line, phi1 1.5 us; phi1 stops after 15 us so the step frame keeps phi2
-Vphi1 phi1_s 0 pulse(0 {vdd} 5u 5n 5n 1.495u 5u 3)
+* line phases, 5 us a line, phi1 1.5 us; phi1 stops after 25 us so the step frame keeps phi2
+Vphi1 phi1_s 0 pulse(0 {vdd} 5u 5n 5n 1.495u 5u 5)
 Vphi2 phi2_s 0 pwl(0 0 6.55u 0 6.555u {vdd} 9.945u {vdd} 9.95u 0 11.55u 0 11.555u {vdd} 14.945u {vdd} 14.95u 0
-+ 16.55u 0 16.555u {vdd})
++ 16.55u 0 16.555u {vdd} 19.945u {vdd} 19.95u 0 21.55u 0 21.555u {vdd} 24.945u {vdd} 24.95u 0 26.55u 0 26.555u {vdd})
 Rphi1 phi1_s phi1 500
 Rphi2 phi2_s phi2 500
 
-* trim held off: trim_en and eq drop at 8 us, run starts on the phi1 edge at 10 us
-Vtrim trim_s 0 pwl(0 0 1u {vdd} 8u {vdd} 8.01u 0)
+* trim held off: trim_en and eq drop at 18 us, no earlier than the logic's 15 us wait after the supply, and
+* run starts on the phi1 edge at 20 us
+Vtrim trim_s 0 pwl(0 0 1u {vdd} 18u {vdd} 18.01u 0)
 Rtrim trim_s trim_h 1k
 Req trim_s eq_h 1k
 
@@ -63,7 +64,7 @@ Vd4b d4b 0 pwl(0 0 1u {vdd*(1-b4)})
 Vd5b d5b 0 pwl(0 0 1u {vdd*(1-b5)})
 
 * pixel line: reset level, -full scale at 16.6 us, back to the reset level at 23.6 us
-Vinp vinp_s 0 pwl(0 0 1u {vrst} 16.6u {vrst} 16.65u {vrst-fs} 23.6u {vrst-fs} 23.65u {vrst})
+Vinp vinp_s 0 pwl(0 0 1u {vrst} 26.6u {vrst} 26.65u {vrst-fs} 33.6u {vrst-fs} 33.65u {vrst})
 Vinn vinn_s 0 pwl(0 0 1u {vrst})
 Rinp vinp_s vinp 10k
 Rinn vinn_s vinn 10k
@@ -107,23 +108,23 @@ Ern_s rn_s 0 fn 0 1
 Vrn_i rn_d rn_di 0
 XRN rn_di rn_g rn_s 0 sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.88u pd=33.88u
 
-.tran 20n 30.6u
+.tran 20n 40.6u
 .save v(outp) v(outn) v(vinp) v(vinn) v(vcm) i(vrp_i) i(vrn_i)
 
 * first step: output from zero to +full scale
-.meas tran out_before1 find par('v(outp)-v(outn)') at=16.55u
-.meas tran out_3us1 find par('v(outp)-v(outn)') at=19.6u
-.meas tran out_final1 find par('v(outp)-v(outn)') at=23.55u
-.meas tran in_before1 find par('v(vinp)-v(vinn)') at=16.55u
-.meas tran in_final1 find par('v(vinp)-v(vinn)') at=23.55u
-.meas tran casc_p1 min i(vrp_i) from=16.6u to=19.6u
-.meas tran casc_n1 min i(vrn_i) from=16.6u to=19.6u
+.meas tran out_before1 find par('v(outp)-v(outn)') at=26.55u
+.meas tran out_3us1 find par('v(outp)-v(outn)') at=29.6u
+.meas tran out_final1 find par('v(outp)-v(outn)') at=33.55u
+.meas tran in_before1 find par('v(vinp)-v(vinn)') at=26.55u
+.meas tran in_final1 find par('v(vinp)-v(vinn)') at=33.55u
+.meas tran casc_p1 min i(vrp_i) from=26.6u to=29.6u
+.meas tran casc_n1 min i(vrn_i) from=26.6u to=29.6u
 
 * second step: back to zero
-.meas tran out_3us2 find par('v(outp)-v(outn)') at=26.6u
-.meas tran out_final2 find par('v(outp)-v(outn)') at=30.55u
-.meas tran casc_p2 min i(vrp_i) from=23.6u to=26.6u
-.meas tran casc_n2 min i(vrn_i) from=23.6u to=26.6u
+.meas tran out_3us2 find par('v(outp)-v(outn)') at=36.6u
+.meas tran out_final2 find par('v(outp)-v(outn)') at=40.55u
+.meas tran casc_p2 min i(vrp_i) from=33.6u to=36.6u
+.meas tran casc_n2 min i(vrn_i) from=33.6u to=36.6u
 
 * figures
 .meas tran error1_pct param='100*abs(out_3us1-out_final1)/abs(out_final1-out_before1)'
@@ -131,5 +132,5 @@ XRN rn_di rn_g rn_s 0 sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.8
 .meas tran error_pct param='max(error1_pct,error2_pct)'
 .meas tran gain_error_pct param='100*((out_final1-out_before1)/(4*(in_before1-in_final1))-1)'
 .meas tran casc_min_ua param='1e6*min(min(casc_p1,casc_n1),min(casc_p2,casc_n2))'
-.meas tran out_cm_mv find par('((v(outp)+v(outn))/2-v(vcm))*1000') at=16.55u
+.meas tran out_cm_mv find par('((v(outp)+v(outn))/2-v(vcm))*1000') at=26.55u
 .end

@@ -9,6 +9,8 @@ Vsup sup 0 pwl(0 0 1u {vdd})
 Vsupd supd 0 pwl(0 0 1u {vddd})
 Rsup sup vdd 0.5
 Rsupd supd vddd 0.5
+Csup vdd 0 100p
+Csupd vddd 0 100p
 
 * global bias current with its output impedance
 Iref vdd iref pwl(0 0 1u {iref_value})
@@ -30,8 +32,8 @@ Vphi2 phi2_s 0 pulse(0 {vdd} 6.55u 5n 5n 3.39u 5u)
 Rphi1 phi1_s phi1 500
 Rphi2 phi2_s phi2 500
 
-* trim held off: eq and trim_en drop at 9 us, code at 100000
-Vtrim trim_s 0 pwl(0 0 1u {vddd} 9u {vddd} 9.01u 0)
+* trim held off: eq and trim_en drop at 19 us, no earlier than the logic's 15 us wait after the supply; code at 100000
+Vtrim trim_s 0 pwl(0 0 1u {vddd} 19u {vddd} 19.01u 0)
 Vlow low_s 0 0
 Vhigh high_s 0 pwl(0 0 1u {vddd})
 Xbuf_trim trim_en trim_s vddd 0 sg13g2_buf_1
@@ -41,12 +43,12 @@ Xbuf_low code_low low_s vddd 0 sg13g2_buf_1
 Xbuf_high code_high high_s vddd 0 sg13g2_buf_1
 
 * lines come up with the supply; victim at half scale every line, aggressor at zero, then -full scale, then +full scale
-Vvic vic_s 0 pwl(0 0 1u {vrst} 11.6u {vrst} 11.65u {vrst-fs/2} 15u {vrst-fs/2} 15.05u {vrst}
-+ 16.6u {vrst} 16.65u {vrst-fs/2} 20u {vrst-fs/2} 20.05u {vrst}
-+ 21.6u {vrst} 21.65u {vrst-fs/2} 25u {vrst-fs/2} 25.05u {vrst}
-+ 26.6u {vrst} 26.65u {vrst-fs/2} 30u {vrst-fs/2} 30.05u {vrst})
-Vagg agg_s 0 pwl(0 0 1u {vrst} 21.6u {vrst} 21.65u {vrst-fs} 25u {vrst-fs} 25.05u {vrst}
-+ 26.6u {vrst} 26.65u {vrst+fs} 30u {vrst+fs} 30.05u {vrst})
+Vvic vic_s 0 pwl(0 0 1u {vrst} 21.6u {vrst} 21.65u {vrst-fs/2} 25u {vrst-fs/2} 25.05u {vrst}
++ 26.6u {vrst} 26.65u {vrst-fs/2} 30u {vrst-fs/2} 30.05u {vrst}
++ 31.6u {vrst} 31.65u {vrst-fs/2} 35u {vrst-fs/2} 35.05u {vrst}
++ 36.6u {vrst} 36.65u {vrst-fs/2} 40u {vrst-fs/2} 40.05u {vrst})
+Vagg agg_s 0 pwl(0 0 1u {vrst} 31.6u {vrst} 31.65u {vrst-fs} 35u {vrst-fs} 35.05u {vrst}
++ 36.6u {vrst} 36.65u {vrst+fs} 40u {vrst+fs} 40.05u {vrst})
 Vref ref_s 0 pwl(0 0 1u {vrst})
 Rvic vic_s vicp 10k
 Ragg agg_s aggp 10k
@@ -71,13 +73,13 @@ Xadc_vn vic_outn 0 cap_cmim w=25.7u l=25.7u
 Xadc_ap agg_outp 0 cap_cmim w=25.7u l=25.7u
 Xadc_an agg_outn 0 cap_cmim w=25.7u l=25.7u
 
-.tran 5n 30u
+.tran 5n 40u
 .save v(vic_outp) v(vic_outn) v(agg_outp) v(agg_outn) v(vcm) v(vbp) v(vbn)
 
 * victim sampled 3 us after each step
-.meas tran victim_quiet find par('v(vic_outp)-v(vic_outn)') at=19.6u
-.meas tran victim_aggressor_down find par('v(vic_outp)-v(vic_outn)') at=24.6u
-.meas tran victim_aggressor_up find par('v(vic_outp)-v(vic_outn)') at=29.6u
-.meas tran aggressor_down find par('v(agg_outp)-v(agg_outn)') at=24.6u
-.meas tran aggressor_up find par('v(agg_outp)-v(agg_outn)') at=29.6u
+.meas tran victim_quiet find par('v(vic_outp)-v(vic_outn)') at=29.6u
+.meas tran victim_aggressor_down find par('v(vic_outp)-v(vic_outn)') at=34.6u
+.meas tran victim_aggressor_up find par('v(vic_outp)-v(vic_outn)') at=39.6u
+.meas tran aggressor_down find par('v(agg_outp)-v(agg_outn)') at=34.6u
+.meas tran aggressor_up find par('v(agg_outp)-v(agg_outn)') at=39.6u
 .end

@@ -121,3 +121,17 @@ Lines ahead of the supply in the crosstalk bench
 
 The crosstalk bench still held its pixel and reference lines at 1.75 V from time zero, the fault recorded
 above for the chain bench. Its lines now ramp up with the supply.
+
+Bench released before vcm had settled
+-------------------------------------
+
+With the DAC stacks in the gate loads, the third full run (``signoff run signoff/novica.toml``, schematic)
+gave a gain error of -0.118 % and a lowest NMOS cascode current of 0.29 uA in the settle bench at ss_cold.
+That bench dropped eq at 8 us, while vcm, still rising after the supply ramp, was 0.26 V low; Cc and Cr were
+preset to the wrong level and the output common mode sat 175 mV below vcm at the step. The product cannot
+do this, since the logic holds eq for 15 us after rst_n and rst_n follows the supply and iref. The settle,
+drift and crosstalk benches now drop eq at 18 or 19 us, and their frames follow 10 us later. In
+``signoff sim signoff/novica.toml settle --corner ss_cold --samples 0`` the output common mode is 3.1 mV
+from vcm at the step, the gain error -0.042 % and the lowest cascode current 0.53 uA. The same full run
+also stopped the crosstalk bench at ff_cold with "timestep too small" in the supply ramp; it now has the
+settle bench's 100 pF supply decoupling.

@@ -18,20 +18,20 @@ def waveforms(settled1=2.0, at3us1=2.001, at3us2=0.0004, p_dip=0.5e-6, n_dip=2e-
     half = lambda value: value / 2
     lines = [
         "settle measure harness",
-        f"Voutp outp 0 pwl(0 0 16.6u 0 19.6u {half(at3us1)} 23.55u {half(settled1)} 23.6u {half(settled1)}"
-        f" 26.6u {half(at3us2)} 30.55u 0 30.6u 0)",
-        f"Voutn outn 0 pwl(0 0 16.6u 0 19.6u {-half(at3us1)} 23.55u {-half(settled1)} 23.6u {-half(settled1)}"
-        f" 26.6u {-half(at3us2)} 30.55u 0 30.6u 0)",
-        "Vinp vinp 0 pwl(0 1.75 16.6u 1.75 16.65u 1.25 23.6u 1.25 23.65u 1.75 30.6u 1.75)",
+        f"Voutp outp 0 pwl(0 0 26.6u 0 29.6u {half(at3us1)} 33.55u {half(settled1)} 33.6u {half(settled1)}"
+        f" 36.6u {half(at3us2)} 40.55u 0 40.6u 0)",
+        f"Voutn outn 0 pwl(0 0 26.6u 0 29.6u {-half(at3us1)} 33.55u {-half(settled1)} 33.6u {-half(settled1)}"
+        f" 36.6u {-half(at3us2)} 40.55u 0 40.6u 0)",
+        "Vinp vinp 0 pwl(0 1.75 26.6u 1.75 26.65u 1.25 33.6u 1.25 33.65u 1.75 40.6u 1.75)",
         "Vinn vinn 0 1.75",
         "Vvcm vcm 0 1.65",
         "Rvcm vcm 0 1meg",
-        f"Irp 0 rp pwl(0 3u 17u 3u 17.5u {p_dip} 18.5u {p_dip} 19u 3u 30.6u 3u)",
+        f"Irp 0 rp pwl(0 3u 27u 3u 27.5u {p_dip} 28.5u {p_dip} 29u 3u 40.6u 3u)",
         "Vrp_i rp 0 0",
     ]
     if with_n_replica:
-        lines += [f"Irn 0 rn pwl(0 3u 24u 3u 24.5u {n_dip} 25.5u {n_dip} 26u 3u 30.6u 3u)", "Vrn_i rn 0 0"]
-    return "\n".join(lines + [".tran 20n 30.6u", *MEASURES, ".end", ""])
+        lines += [f"Irn 0 rn pwl(0 3u 34u 3u 34.5u {n_dip} 35.5u {n_dip} 36u 3u 40.6u 3u)", "Vrn_i rn 0 0"]
+    return "\n".join(lines + [".tran 20n 40.6u", *MEASURES, ".end", ""])
 
 
 def simulate(tmp_path, deck):
