@@ -27,9 +27,9 @@ listed in signoff/pending.
      - chain bench (cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv); ``make review-phases-off`` runs it with
        phi1 and phi2 held low through the trim
      - Fixed. In the full run (``signoff run signoff/novica.toml``, schematic, SIGNOFF OPEN) the output common
-       mode sits -27.7 to 3.8 mV from vcm at the six strobes of the 36 trimmed runs and -23.9 to 0.2 mV in the
-       first frame. ``make review-phases-off`` (ss_cold, schematic) trims to code 31 with the strobes -10.6 to
-       -11.7 mV from vcm and a function error of 0.061 %.
+       mode sits -30.9 to 6.6 mV from vcm at the six strobes of the 32 trimmed runs and -26.5 to 2.5 mV in the
+       first frame. ``make review-phases-off`` (ss_cold, schematic) trims to code 31 with the strobes -10.7 to
+       -11.7 mV from vcm and a function error of 0.062 %.
    * - R2
      - trim_en falls at a count that knows nothing of phi1, so the first frame can start with a short or
        missing reset, 4 % of full scale off, or with the summing nodes lifted until the input pair cuts off.
@@ -39,7 +39,7 @@ listed in signoff/pending.
      - ``make review-done-phi1`` and ``make review-done-phi2`` (the trim ending late in phi1 and in mid-phi2);
        the chain bench's first frame
      - Fixed. ``make review-done-phi1`` (ss_cold, schematic): done at 31.26 us, 0.3 us before phi1 ends,
-       first-frame offset -0.042 mV and function error 0.061 %. ``make review-done-phi2``: done at 33.06 us in
+       first-frame offset -0.042 mV and function error 0.062 %. ``make review-done-phi2``: done at 33.06 us in
        mid-phi2, the same figures. novica_phase has no bench of its own yet.
    * - R3
      - In .ac and .noise the summing nodes and vctl have no DC path, so the operating point rails the outputs
@@ -49,9 +49,9 @@ listed in signoff/pending.
        minus vbn in series with 1 GH across each Cc. Each such bench prints the output common-mode error of
        its operating point and gives no figure above 20 mV.
      - stability and noise benches (out_cm_error_mv) at every corner
-     - Fixed. The operating points sit -5.2 to -6.6 mV from vcm in the stability bench (full run) and -5.2 to
-       -6.1 mV in the noise bench (noise run of the README), at every corner. The amplify-phase operating point
-       at ss_cold first needed the default pivot tolerance (design notes).
+     - Fixed. The operating points sit -5.2 to -6.6 mV from vcm in the stability bench and -5.2 to -6.1 mV in
+       both operating points of the noise bench, at every corner (full run). The amplify-phase operating point at
+       ss_cold first needed the default pivot tolerance (design notes).
    * - R4
      - With the whole tail in one fold and the trim DAC at full code, the NMOS cascode current goes negative
        in slew, the fold rises by about 2 V and recovery kicks the summing node.
@@ -59,8 +59,8 @@ listed in signoff/pending.
      - Top sources carry half the tail plus half the DAC plus 0.5 uA, so every NMOS cascode keeps at least
        0.3 uA in full slew at every code.
      - settle bench (casc_min_ua) with the code forced to 000000 and 111111 and both step signs
-     - Fixed. ``make review-settle-codes`` (schematic): lowest NMOS cascode current 0.468 uA at ss_hot and 0.477
-       uA at ff_cold with code 63, 0.757 and 0.825 uA with code 0; settling error at most 0.023 %.
+     - Fixed. ``make review-settle-codes`` (schematic): lowest NMOS cascode current 0.470 uA at ss_hot and 0.481
+       uA at ff_cold with code 63, 0.760 and 0.830 uA with code 0; settling error at most 0.023 %.
    * - R5
      - rhigh has a negative temperature coefficient, so a filter sized at the hot corner is 22 % slower at the
        cold one, where a bias-line kick has not decayed by the sample.
@@ -70,16 +70,17 @@ listed in signoff/pending.
      - xtalk bench at every corner; the chain bench prints each line's deviation at the first strobe
        (vbp_dev_mv and the others)
      - Met. Crosstalk 0.011 to 0.013 mV over the four corners (full run). At the first strobe every gate line is
-       within 0.11 mV and vcm within 0.18 mV of its final value in all 36 trimmed runs.
+       within 0.14 mV and vcm within 0.32 mV of its final value in all 32 trimmed runs.
    * - R6
      - A hold capacitor on a 1 uA rhigh divider gives vcm a time constant near 9 us, so vcm is still 0.35 V low
        at the first bit.
      - margin on function and trim
      - vcm is buffered in the bias cell, settles within 1 us and stays within 50 mV of vdd/2.
      - chain bench (vcm_strobe1_v, vcm_frame1_v)
-     - Fixed for the first strobe and the frames: vcm is within 26 mV of vdd/2 at the first strobe and in the
-       first frame in every chain run of the full run (worst at ss_hot, sample 6). After the supply ramp vcm
-       takes 8 to 10 us to settle, not 1 us (design notes); the 15 us wait covers it.
+     - Fixed for the strobes and the frames: vcm is within 38 mV of vdd/2 at the first strobe and in the first
+       frame in every chain run of the full run (worst at ff_cold, sample 1). After the supply ramp vcm takes 8
+       to 10 us to settle, not 1 us (design notes); the logic's 15 us wait covers it, and the settle, drift and
+       crosstalk benches now wait as long.
    * - R7
      - Weighting the amplify-phase density by the CDS transfer counts white noise twice and nulls the OTA's
        low-frequency noise, and a reset sample taken on the summing node alone misses the kT/C across Cs.
@@ -90,8 +91,8 @@ listed in signoff/pending.
      - tests/test_noise_post.py (white density of known band, 1 pF kT/C at 85 C); the noise bench's rhigh
        check
      - Fixed. tests/test_noise_post.py passes; rhigh_noise_ratio is 1.00 at every corner; noise 146.6 to 159.5 uV
-       (noise run of the README). The OTA density below f0 is read in the reset phase, because the amplify
-       phase's 1 GH DC path resonates inside that band (design notes).
+       (full run). The OTA density below f0 is read in the reset phase, because the amplify phase's 1 GH DC path
+       resonates inside that band (design notes).
    * - R8
      - The locked rows' runs add up to about 177 CPU minutes, and the longest ones start last, so CI ends
        near 35 minutes.
@@ -99,8 +100,8 @@ listed in signoff/pending.
      - The locked rows list the longest benches first, the chain run is cut to one zero frame and two
        full-scale frames plus a second zero frame, and bypassed runs skip the search.
      - one whole CI run, timed from report.json
-     - Open on run time. Full run: the spec check took 1818 s on 8 cores; a chain run takes 202 to 333 s (264 s
-       on average over 44), above the 2-minute aim, and a drift run 207 to 249 s.
+     - Open on run time. A chain run takes 215 s alone at ss_cold, above the 2-minute aim. In the full run, with
+       review runs sharing the 8 cores, the spec check took 2451 s and a chain run 267 to 533 s.
    * - R9
      - The settling and trim budgets were typical figures. At ss_hot the time constant is 0.30 us and the
        trim's integration gain is lower than budgeted.
@@ -108,8 +109,8 @@ listed in signoff/pending.
      - Budgets restated at their worst corner. The chain bench prints the final code, and a code at 000000
        or 111111 is flagged (code_at_rail).
      - settle bench at ss_hot with cap wcs; chain bench (trim_code, code_at_rail)
-     - Met. Settling 0.006 to 0.020 %, worst at ss_hot (full run); the 32 trimmed chain runs end on codes 23 to
-       41, and code_at_rail is 0 in every run.
+     - Met. Settling 0.006 to 0.020 %, worst at ss_hot (full run); the 32 trimmed chain runs end on codes 22 to
+       45, and code_at_rail is 0 in every run.
    * - R10
      - A kick on a shared line reaches a symmetric idle neighbour as common mode only, so a nominal
        crosstalk bench reads microvolts whatever the bias lines do.
@@ -124,8 +125,8 @@ listed in signoff/pending.
      - phi1 is lengthened to 1.5 us, and the chain bench adds a zero frame after the full-scale frames and
        reports the worse of its two zero frames as the offset.
      - chain bench (offset_frame1_mv, offset_frame4_mv)
-     - Fixed. In the full run the zero frame after the full-scale frames differs from the first by at most 0.010
-       mV over the 32 trimmed runs, and the worse of the two gives offset_trimmed -0.117 to 0.041 mV. ``make
+     - Fixed. In the full run the zero frame after the full-scale frames differs from the first by at most 0.007
+       mV over the 32 trimmed runs, and the worse of the two gives offset_trimmed -0.146 to 0.033 mV. ``make
        review-done-phi1`` and ``make review-done-phi2`` run it with the lines 1 V apart: -0.042 mV.
    * - S2
      - A trim at 0 C with a 3-sigma pair mismatch leaves more than 1 mV at the input once the die warms to
@@ -136,7 +137,7 @@ listed in signoff/pending.
        budgeted as the correction's share of the pair's gm/I change from 0 C to 85 C, about 0.2 mV at the input.
      - drift bench: the best code at 0 C run at 85 C and the reverse, with a 3.4 mV pair offset of either sign;
        the project's row offset_drift (limit 1 mV) at tt, ss_hot and ff_cold
-     - Fixed. Full run: offset_moved_mv -0.165 to 0.165 mV at tt, ss_hot and ff_cold with a pair offset of -3.4
+     - Fixed. Full run: offset_moved_mv -0.164 to 0.164 mV at tt, ss_hot and ff_cold with a pair offset of -3.4
        and 3.4 mV, against 1 mV.
    * - S3
      - The rows are never run on the extracted core, and layout capacitance on the summing nodes and outputs
@@ -153,9 +154,9 @@ listed in signoff/pending.
      - novica_gateload carries each column's eq-phase common-mode current and the CMFB refresh on vcm and
        vbn, and the vcm buffer is sized for eight columns.
      - chain bench with seven such gate loads (vcm_strobe1_v)
-     - Fixed. Full run: with seven such gate loads and mismatch samples that include the bias cell's mirrors, vcm
-       is within 26 mV of vdd/2 at the first strobe and the outputs within 28 mV of vcm at every strobe; every
-       search ends on codes 23 to 41.
+     - Fixed. Full run: with seven such gate loads, which now also carry each column's trim DAC on vbp, and
+       mismatch samples that include the bias cell's mirrors, vcm is within 38 mV of vdd/2 at the first strobe
+       and the outputs within 31 mV of vcm at every strobe; every search ends on codes 22 to 45.
    * - S5
      - rst_n has no defined relation to iref, so a trim can finish on an unbiased OTA and keep a wrong code.
      - misses the offset row in the system
