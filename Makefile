@@ -5,9 +5,27 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff clean review review-phases-off review-iref-late review-done-phi1 review-done-phi2 review-settle-codes
+.PHONY: all layout rules sim crossings mismatch test pytest signoff clean review review-phases-off review-iref-late review-done-phi1 review-done-phi2 review-settle-codes
 
-all: build/novica_trim.vvp
+DRAWN := novica_ota novica_cmfb novica_caparray
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+all: build/novica_trim.vvp layout
+
+# drawn blocks from the kit's PCells
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	klayout -zz -r $<
+
+# LU.b and wide-line spacing on every drawn block, in place of a signoff bench
+rules: layout
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds) > build/rules.txt
+	@cat build/rules.txt
+	@grep -qx "lu_b_violations = 0" build/rules.txt || { echo "LU.b violated"; exit 1; }
+	@grep -qx "wide_space_violations = 0" build/rules.txt || { echo "wide-line spacing violated"; exit 1; }
 
 # trim logic for d_cosim
 build/novica_trim.vvp: rtl/novica_trim.sv
@@ -38,6 +56,18 @@ review-done-phi2: all
 review-settle-codes: all
 	$(SIGNOFF) sim signoff/novica.toml settle --corner ss_hot,ff_cold --at code=0,63 --out build/review-settle-codes
 
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs_hot,ff_wcs_cold
+
+crossings: all
+	$(SIGNOFF) sim sweeps/crossings.toml settle stability --corner $(CROSSINGS) --out build/crossings/core
+	$(SIGNOFF) sim sweeps/crossings.toml chain --corner $(CROSSINGS) --samples 0 --out build/crossings/chain
+
+# mismatch beyond CI: another seed for the chain, and the spread of gain error
+mismatch: all
+	$(SIGNOFF) sim sweeps/mismatch.toml chain --corner ss_hot,ss_cold --samples 24 --seed 2 --out build/mismatch/chain
+	$(SIGNOFF) sim sweeps/mismatch.toml settle --corner tt,ss_hot,ss_cold,ff_cold --samples 8 --out build/mismatch/settle
+
 review: review-phases-off review-iref-late review-done-phi1 review-done-phi2 review-settle-codes
 
 pytest:
@@ -49,7 +79,7 @@ signoff: all
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: all pytest signoff
+test: all pytest rules signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -5,9 +5,10 @@ NOVICA chain: bias cell, one column, seven gate loads and the trim logic
 .param vdd=3.3 vddd=1.2 trim_bypass=0
 * iref_delay moves the global current, and with it the release of rst_n, later by whole lines
 .param iref_delay=0 phases_in_trim=1
-* release_delay moves the release of rst_n within a line, and frame_delay moves the frames by whole lines
+* release_delay moves the release of rst_n within a line, and frame_delay moves the frames by whole lines;
+* a bypassed search ends with the wait, so its frames come two lines earlier
 .param release_delay=0 frame_delay=0
-.param t0={iref_delay} tf={iref_delay+frame_delay} t_rst={iref_delay+2u+release_delay} t_end={iref_delay+frame_delay+50u}
+.param t0={iref_delay} tf={iref_delay+frame_delay-10u*trim_bypass} t_rst={iref_delay+2u+release_delay} t_end={tf+50u}
 .param iref_value=1u vrst=1.75 fs=0.5 clock_cycles={(iref_delay+release_delay+31u)/100n}
 .param vrst_p={vrst} vrst_n={vrst} third_sign=1
 
@@ -16,12 +17,32 @@ Vsup sup 0 pwl(0 0 1u {vdd})
 Vsupd supd 0 pwl(0 0 1u {vddd})
 Rsup sup sup_r 0.5
 Rsupd supd supd_r 0.5
-Vi_col sup_r vdd_col 0
 Vi_bias sup_r vdd_bias 0
-Vi_load sup_r vdd_load 0
 Vi_ref sup_r vdd_ref 0
 Vi_cold supd_r vddd_col 0
 Vi_logic supd_r vddd_logic 0
+
+* group rails from the bias cell, the column under test at the far end
+* r_rail is a 2 um Metal3 line at 0.103 ohm/sq over one column pitch of about 120 um, the drawn capacitor
+* array with its wiring
+.param r_rail=6
+Rvdd1 sup_r vdd_1 {r_rail}
+Rvdd2 vdd_1 vdd_2 {r_rail}
+Rvdd3 vdd_2 vdd_3 {r_rail}
+Rvdd4 vdd_3 vdd_4 {r_rail}
+Rvdd5 vdd_4 vdd_5 {r_rail}
+Rvdd6 vdd_5 vdd_6 {r_rail}
+Rvdd7 vdd_6 vdd_7 {r_rail}
+Rvdd8 vdd_7 vdd_8 {r_rail}
+Rvss1 0 vss_1 {r_rail}
+Rvss2 vss_1 vss_2 {r_rail}
+Rvss3 vss_2 vss_3 {r_rail}
+Rvss4 vss_3 vss_4 {r_rail}
+Rvss5 vss_4 vss_5 {r_rail}
+Rvss6 vss_5 vss_6 {r_rail}
+Rvss7 vss_6 vss_7 {r_rail}
+Rvss8 vss_7 vss_8 {r_rail}
+Vi_col vdd_8 vdd_col 0
 
 * global bias current with its output impedance
 Iref vdd_ref iref pwl(0 0 {t0+1n} 0 {t0+1u} {iref_value})
@@ -30,13 +51,13 @@ Cref vdd_ref iref 0.5p
 
 * local bias cell and seven neighbours as gate loads
 Xbias iref vdd_bias 0 vbp vbpc vbn vbnc vcm novica_bias
-Xload1 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload2 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload3 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload4 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload5 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload6 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload7 vdd_load 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload1 vdd_1 vss_1 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload2 vdd_2 vss_2 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload3 vdd_3 vss_3 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload4 vdd_4 vss_4 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload5 vdd_5 vss_5 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload6 vdd_6 vss_6 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload7 vdd_7 vss_7 vbp vbpc vbn vbnc vcm phi1 novica_gateload
 
 * line phases, 5 us a line, phi1 1.5 us
 Vphi1 phi1_s 0 pulse(0 {vdd*phases_in_trim} 5u 5n 5n 1.495u 5u)
@@ -58,7 +79,7 @@ Cinp vinp 0 1p
 Cinn vinn 0 1p
 
 * the column
-Xcol vdd_col vddd_col 0 vinp vinn outp outn phi1 phi2 trim_en eq strobe
+Xcol vdd_col vddd_col vss_8 vinp vinn outp outn phi1 phi2 trim_en eq strobe
 + c0 c1 c2 c3 c4 c5 comp vbp vbpc vbn vbnc vcm novica_column
 
 * ADC load

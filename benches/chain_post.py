@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Chain bench figures"""
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measures import FigureError, need, read_measures, worst  # noqa: E402
 
 FULL_SCALE_V = 2.0
 GAIN = 4.0
@@ -14,45 +15,12 @@ ZERO_FRAMES = (1, 4)
 GROUP_COLUMNS = 8
 STROBES = 6
 LINES = ("vcm", "vbp", "vbpc", "vbn", "vbnc")
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-class FigureError(Exception):
-    pass
-
-
-def read_measures(text):
-    """Return {name: value} of every 'name = number' line; the last value of a name wins."""
-    found = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match:
-            continue
-        try:
-            found[match[1].lower()] = float(match[2].rstrip(","))
-        except ValueError:
-            found[match[1].lower()] = math.nan
-    return found
-
-
-def need(measures, name):
-    if name not in measures:
-        raise FigureError(f"measure {name} is missing from the log")
-    value = measures[name]
-    if not math.isfinite(value):
-        raise FigureError(f"measure {name} is not a number")
-    return value
 
 
 def frame_error_v(measures, frame):
     """Output error of one frame against 4 (Vrst - Vsig), in volts."""
     ideal = GAIN * (need(measures, f"vrst_frame{frame}") - need(measures, f"vin_frame{frame}"))
     return need(measures, f"vdiff_frame{frame}") - ideal
-
-
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    return max(values, key=abs)
 
 
 def figures(measures):

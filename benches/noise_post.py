@@ -3,18 +3,19 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.integrate import trapezoid
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measures import FigureError, need, read_measures  # noqa: E402
+
 GAIN = 4.0
 BOLTZMANN = 1.380649e-23
 CM_ERROR_LIMIT_MV = 20.0
 RHIGH_RATIO_RANGE = (0.8, 1.25)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 SPECTRA = {"reset": "noise_reset.txt", "amp": "noise_amp.txt", "low": "noise_in.txt"}
 
 
@@ -103,21 +104,14 @@ def read_log(folder):
     path = folder / "run.log"
     if not path.is_file():
         raise SpectrumError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                found[match[1].lower()] = math.nan
-    return found
+    return read_measures(path.read_text(errors="replace"))
 
 
 def logged(values, name):
-    if name not in values or not math.isfinite(values[name]):
-        raise SpectrumError(f"run.log gives no number for {name}")
-    return values[name]
+    try:
+        return need(values, name)
+    except FigureError:
+        raise SpectrumError(f"run.log gives no number for {name}") from None
 
 
 def check_bench(values, temperature):

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from chain_post import GAIN, FigureError, need, read_measures, worst  # noqa: E402
+from chain_post import GAIN  # noqa: E402
+from measures import FigureError, need, read_measures, worst  # noqa: E402
 
 
 def figures(measures):

@@ -17,11 +17,4 @@ XCS4N sumn cinn cap_cmim w=12.855u l=12.855u $ Cs unit 0.25 pF, four units for a
 XCFP sump outp cap_cmim w=12.855u l=12.855u $ Cf one unit 0.25 pF
 XCFN sumn outn cap_cmim w=12.855u l=12.855u $ Cf one unit 0.25 pF, matched to XCFP
 
-* estimated wire loads
-Cw_sump sump vss 10f
-Cw_sumn sumn vss 10f
-Cw_cinp cinp vss 10f
-Cw_cinn cinn vss 10f
-Cw_outp outp vss 5f
-Cw_outn outn vss 5f
 .ends novica_caparray

@@ -36,11 +36,4 @@ XSCN crtn share vctl vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1
 * preset of vctl
 XEQN vctl eq vbn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ TG vctl to vbn, minimum size for low injection
 XEQP vctl eqb vbn vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ TG vctl to vbn, PMOS half of the pair
-
-* estimated wire loads
-Cw_vctl vctl vss 5f
-Cw_crtp crtp vss 2f
-Cw_crtn crtn vss 2f
-Cw_crbp crbp vss 2f
-Cw_crbn crbn vss 2f
 .ends novica_cmfb

@@ -135,3 +135,79 @@ drift and crosstalk benches now drop eq at 18 or 19 us, and their frames follow 
 from vcm at the step, the gain error -0.042 % and the lowest cascode current 0.53 uA. The same full run
 also stopped the crosstalk bench at ff_cold with "timestep too small" in the supply ramp; it now has the
 settle bench's 100 pF supply decoupling.
+
+Drift bench run time
+--------------------
+
+The drift bench searched each trim code with a full power-up transient for every trial, 18 transients of
+24.7 us a run, and its six runs took about 14 minutes of CI at the end of the full run. The search now
+changes the forced code between frames of one transient. A first transient runs codes 16 and 48 (and 16
+again as a check), a straight line through them gives the centre code, and a second transient runs the centre
+and its two neighbours, moving by two codes until the offset changes sign between them (at most four trials).
+A run then needs five to seven transients of 24.7 to 34.7 us. ``signoff sim signoff/novica.toml drift
+--corner tt --at vos=3.4m`` (schematic) gives the same codes as the old search (21 at 0 C, 23 at 85 C) and the
+same offsets within 0.03 uV, with a repeated frame 0.008 uV from the first, in 2.6 minutes.
+
+Redirection in ngspice control blocks
+-------------------------------------
+
+In a control block, ``let a = b > c`` is read as ``let a = b`` with its output redirected to a file named
+``c``. The first start-up bench wrote a file named 0.01 and gave settling times that ignored the band. The
+control blocks of the start-up and drift benches use ``gt``, ``lt``, ``ge`` and ``le`` throughout, and
+tests/test_startup_measures.py checks the settling time on lines of known decay.
+
+Clock coupling into vctl
+------------------------
+
+The first CMFB layout ran the vctl strap beside the share gate strap, 1.5 fF apart, which gave 12 mV of
+offset on vctl and a common-mode transfer of 0.67 and 1.15 for the two signs in ``signoff run
+signoff/novica_cmfb.toml``. Charge coupled from a clock onto vctl or a Cr top plate is divided by Cr
+(50 fF), not by the vctl node. Gate tracks now run next to their own device row, static tracks sit on both
+sides of vctl and of the Cr top plates, and the drains of XSCP and XSCN face XRBP and XRBN.
+
+Common-mode transfer of the drawn CMFB
+--------------------------------------
+
+In steady state the CMFB moves vctl by Cr/(Cr + Cp) of the output common-mode error, where Cp is the
+capacitance on each Cr top plate other than Cr itself. Switch junctions and overlaps give about 1.4 fF, the
+cmim top plate and its TopMetal1 tie about 1.1 fF and the wiring about 1 fF, and the share TGs inject a charge
+that follows the output level. The transfer reads 0.92 to 0.98 on the extracted layout and 0.92 to 1.03 on the
+schematic, so the block's own row accepts 0.85 to 1.05. A transfer of 0.92 lowers the common-mode loop gain by
+about 8 %, which the common-mode phase margin row covers.
+
+Layout details of the kit's PCells
+----------------------------------
+
+- An ntap1 inside ThickGateOx fails NW.e1, which needs 0.62 um of NWell around the tie, while the PCell draws
+  0.24 um. The OTA and CMFB scripts draw the NWell 0.62 um past every ntap1.
+- The cmim PCell draws its TopMetal1 plate 0.275 um inside the MIM at 8.11 um and 0.34 um at 5.72 um, and not
+  symmetrically. A tab drawn from the nominal edge left a notch (TM1.b) and an open top plate. The scripts
+  draw to the plate's own bounding box.
+- The centre of a 12.855 um unit lies off the 5 nm grid. The capacitor array script snaps every coordinate,
+  and a via's centre before its size.
+- M3.d and M4.d require 0.144 um2 pads in via stacks.
+- Magic extracts each finger as its own device, and netgen merges them against the schematic's ng. The OTA's
+  fingers were set to the drawn rows (ng of 2 or 4 with total W and L kept).
+
+Operating point of the OTA gain bench
+-------------------------------------
+
+The first OTA gain bench set vctl with a common-mode servo of gain 100 and no limit. At ss_cold the operating
+point failed after gmin and source stepping, because the servo drove vctl far past the rails during the
+search. The servo's output is now limited to 0.5 V around vbn (a tanh), and every corner converges.
+
+Group rails in the chain and crosstalk benches
+----------------------------------------------
+
+The chain and crosstalk benches tied every column's vdd and vss to one node, so the shared source return
+between neighbours was absent. The chain bench now runs the group's supply and ground from the bias cell
+along the columns through 6 ohm a column pitch (a 2 um Metal3 line at 0.103 ohm/sq over about 120 um), with
+the column under test at the far end. With the same rails in the crosstalk bench, the aggressor next to the
+victim, ngspice stopped with "timestep too small" 3 ns into the fall of trim_en, naming the group's supply
+node, at tt, ss_cold and ff_cold (ss_hot ran, with a shift of 0.0055 mV). These did not remove the stop: pivot
+tolerances of 1e-16, 1e-15 and 1e-14, the KLU solver, trapezoidal integration, gmin of 1e-10, rshunt of
+1e12 ohm, itl4 of 60, a 50 ns edge, no supply decoupling, 0.5 pF between the rails at each column, the kit
+buffers on the victim's ground, 0 V current probes in the supplies, 1 kOhm and 5 fF ahead of the kit buffers,
+and rails of 0.5 and 0.12 ohm a pitch. Rails of 0.1 ohm ran at tt (0.0152 mV), and a pivot tolerance of
+1e-13 ran past the fall but took over 15 minutes where the bench takes 3.4. The crosstalk bench therefore
+still has one supply node, and its shared returns are listed as open in signoff/pending.

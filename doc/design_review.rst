@@ -3,8 +3,8 @@ Design review
 
 The channel's plan was reviewed before design work by working concrete cases through it at the worst corner.
 Each finding below has its failing case, its severity, the fix that was made, the test or run that covers it
-and where it stands. Findings R1 to R10 come from the first review of the plan, and findings S1 to S5 from a
-second review. A status of "open" means that the covering run has not yet shown the fix; such items are also
+and where it stands. Findings R1 to R10 come from the first review of the plan, findings S1 to S5 from a second
+review, and T1 to T6 from a review of the channel before layout. A status of "open" means that the covering run has not yet shown the fix; such items are also
 listed in signoff/pending.
 
 .. list-table::
@@ -143,10 +143,12 @@ listed in signoff/pending.
      - The rows are never run on the extracted core, and layout capacitance on the summing nodes and outputs
        can push settling past 0.1 % at ss_hot while every schematic row passes.
      - misses the settling row after layout
-     - The channel benches are to run with the extracted OTA, CMFB and capacitor array in place of their
-       schematics, held to the same limits.
-     - not built: the three blocks are not drawn yet
-     - open
+     - The OTA, the CMFB and the capacitor array are drawn, each passes DRC, LVS and extraction in its own
+       configuration, and every channel bench simulates their extracted netlists.
+     - ``signoff run`` on signoff/novica_ota.toml, novica_cmfb.toml and novica_caparray.toml; every row of
+       signoff/novica.toml on the extraction
+     - Fixed. Settling 0.021 % at ss_hot with the extracted OTA and array (``signoff sim signoff/novica.toml
+       settle --corner ss_hot``); the full run's figures are in the README.
    * - S4
      - With eight columns in eq at once, 16 outputs on vcm and a 3 % mirror error push about 2.4 uA into the
        vcm buffer, and the gate loads of the plan put none of it there.
@@ -165,3 +167,55 @@ listed in signoff/pending.
      - ``make review-iref-late`` runs the chain bench with iref 30 us late and rst_n released 2 us after it
      - Fixed. ``make review-iref-late`` (ss_cold, schematic): done 29.26 us after iref appears, code 31, offset
        -0.040 mV.
+   * - T1
+     - The blocks' shortest benches were run only at the four corners of the specification, not at the
+       crossings that its ranges allow, so a block that fails with fast transistors at low supply and high
+       temperature, or with passives on the other side of the transistors, would go unseen.
+     - corners not closed
+     - ``make crossings`` runs settle and stability, and chain with ``--samples 0``, at ss_cold, ff at 85 C
+       and 3.0 V (ff_hot_low), ss with res and cap bcs at 85 C and 3.0 V (ss_bcs_hot), and ff with res and
+       cap wcs at 0 C and 3.6 V (ff_wcs_cold).
+     - ``make crossings`` (sweeps/crossings.toml)
+     - Met on the schematic. Settling 0.007 to 0.012 %, differential margin 90.5 to 91.8 deg, common-mode
+       margin 88.0 to 88.2 deg, function error 0.062 to 0.083 %, offset -0.047 to -0.038 mV, trim done at
+       29.26 us, power 41.7 to 53.3 uW. Figures and runs are in doc/corner_runs.rst.
+   * - T2
+     - The bias cell's start-up path and self-biased vcm buffer were shown only inside the chain runs, with
+       one supply ramp and iref arriving with the supply.
+     - start-up not shown
+     - A start-up bench of the bias cell with eight column loads ramps the supply in 1 us and in 100 us, with
+       iref before and after the supply, and the project's row bias_startup holds the settling of every gate
+       line and vcm to 15 us, the logic's wait.
+     - startup bench, row bias_startup at every corner
+     - See the README's results.
+   * - T3
+     - The mismatch run in CI has 8 samples of one seed, too few to see the tail of the trimmed offset or the
+       spread of the gain error that gain fixed-pattern noise needs.
+     - margin on offset unknown
+     - ``make mismatch`` runs the chain at ss_hot and ss_cold with 24 samples of seed 2, bypassed and
+       trimmed, and the settle bench with 8 samples at every corner.
+     - ``make mismatch`` (sweeps/mismatch.toml)
+     - See doc/corner_runs.rst.
+   * - T4
+     - The chain and crosstalk benches tie every column's vdd and vss to one ideal node, so the shared source
+       return that couples neighbours is absent.
+     - crosstalk and offset through the returns unseen
+     - The group's rails run from the bias cell along the columns through 6 ohm a column pitch.
+     - chain bench, column under test at the far end
+     - Fixed in the chain bench. Open in the crosstalk bench, where ngspice stops at the fall of trim_en with
+       the rails in place (design notes, signoff/pending).
+   * - T5
+     - ``.ci/run`` took 39 minutes, over the 30-minute aim, with the drift bench's 18 power-up transients a
+       run starting last and taking 14 minutes.
+     - CI aim
+     - The drift search changes the code between the frames of one transient and needs five to seven
+       transients; bypassed chain runs start their frames two lines earlier.
+     - one whole ``.ci/run`` on a clean clone
+     - See the README's results.
+   * - T6
+     - The noise post script kept its own copy of the chain post script's log reader, so a fix to one would
+       miss the other.
+     - maintenance
+     - benches/measures.py holds the one reader that the chain, crosstalk and noise post scripts import.
+     - tests/test_chain_post.py, tests/test_noise_post.py, tests/test_xtalk_post.py
+     - Fixed.

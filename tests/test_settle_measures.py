@@ -1,7 +1,6 @@
 """Settle bench measures on known waveforms"""
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -10,7 +9,6 @@ from spice_harness import printed_values, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 MEASURES = [line for line in (ROOT / "benches/settle.sp").read_text().splitlines() if line.startswith(".meas")]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def waveforms(settled1=2.0, at3us1=2.001, at3us2=0.0004, p_dip=0.5e-6, n_dip=2e-6, with_n_replica=True):

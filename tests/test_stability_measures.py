@@ -2,7 +2,6 @@
 
 import math
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,6 @@ from spice_harness import printed_values, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CONTROL = re.search(r"(?ms)^\.control\b.*?^\.endc\b", (ROOT / "benches/stability.sp").read_text())[0]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 GAIN = 1000.0
 POLE1_HZ = 1e3

@@ -119,14 +119,16 @@ The bias cell takes iref (1 uA into the cell) and serves eight columns.
 
 Each leaf block is one hand-written SPICE file in `circuits/` with the reason for each size beside the device.
 `circuits/novica_trimdac.spice` is written by `circuits/make_trimdac.py`. `circuits/novica_column.spice` wires
-one column from the leaves and is included by the benches.
+one column from the leaves and is included by the benches. The OTA, the CMFB and the capacitor array are
+drawn (see Layout), and every channel bench simulates their extracted netlists; the other blocks keep their
+estimated wire loads in their schematics.
 
 | Block | Contents |
 |---|---|
 | novica_bias | cascoded mirror from iref, four gate lines each through rhigh and a MOS capacitor to its own rail, vcm from an rhigh divider through a buffer |
-| novica_ota | folded cascode, PMOS input pair of 4 uA, NMOS folding sinks with part on vctl, cascoded PMOS top sources |
-| novica_cmfb | switched-capacitor CMFB (Cc 100 fF, Cr 50 fF) with an eq switch from vctl to vbn |
-| novica_caparray | Cs of 4 units and Cf of 1 unit a side, unit 0.25 pF cap_cmim |
+| novica_ota | folded cascode, PMOS input pair of 4 uA, NMOS folding sinks with part on vctl, cascoded PMOS top sources (drawn) |
+| novica_cmfb | switched-capacitor CMFB (Cc 100 fF, Cr 50 fF) with an eq switch from vctl to vbn (drawn) |
+| novica_caparray | Cs of 4 units and Cf of 1 unit a side, unit 0.25 pF cap_cmim (drawn) |
 | novica_tgate | hv transmission gate with its own complement inverter |
 | novica_phase | hv switch-control logic and the run flip-flop clocked by phi1 |
 | novica_trimdac | 6-bit binary current steering into the folding nodes, units of six stacked 0.5u/10u devices on vbp |
@@ -143,12 +145,16 @@ the models, corners and mismatch samples.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| chain | bias cell, one column, seven gate loads and the trim logic through d_cosim, power-up, trim and four frames (zero, +full scale, -full scale, zero) | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
+| chain | bias cell, one column, seven gate loads and the trim logic through d_cosim, power-up, trim and four frames (zero, +full scale, -full scale, zero); the group's rails run from the bias cell with the column at the far end | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
 | settle | one column with forced code, 0.5 V differential steps of both signs | error_pct, gain_error_pct, casc_min_ua |
 | stability | .ac loop gain in reset and amplify, and of the common-mode loop with the CMFB held in share | pm_diff_deg, pm_cm_deg, out_cm_error_mv |
 | noise | .noise in reset and amplify at 85 C, estimate from three variances | noise_uv and its parts, rhigh_noise_ratio |
 | xtalk | two columns and six gate loads, victim at half scale, aggressor stepping full scale both ways | shift_mv |
+| startup | bias cell and eight gate loads from zero supply, supply ramp of 1 us or 100 us, iref before or after the supply | settle_us, the final line voltages |
 | drift | one column with forced code and a fixed pair offset; the best code at 0 C run at 85 C, and the reverse | offset_moved_mv, code_cold, code_hot, offset_warmed_mv, offset_cooled_mv |
+| ota_gain | the OTA alone with its bias cell, DC paths open above 0.1 Hz (signoff/novica_ota.toml) | dc_gain_db, out_cm_error_mv |
+| cmfb_cm | the CMFB alone, outputs 50 mV above or below vcm for 60 lines (signoff/novica_cmfb.toml) | cm_gain |
+| caparray_ratio | the capacitor array alone, .ac at 100 kHz (signoff/novica_caparray.toml) | ratio, cs_p_ff, cf_p_ff, cs_n_ff, cf_n_ff |
 
 The offset is the settled differential output of a frame with equal reset and signal levels, divided by 4,
 and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
@@ -159,7 +165,17 @@ output common mode is more than 20 mV from vcm, or when rhigh does not make its 
 
 The drift bench searches the best code at 0 C with a 3.4 mV threshold offset (3 sigma of the input pair) in
 series with the input pair, runs the column with that code at 85 C, does the reverse, and reports the worse
-offset as offset_moved_mv (row offset_drift of `signoff/novica.toml`, both signs of the offset).
+offset as offset_moved_mv (row offset_drift of `signoff/novica.toml`, both signs of the offset). The search
+changes the forced code between the frames of one transient: a line through codes 16 and 48 gives a first
+code, and that code and its two neighbours are run until the offset changes sign between them.
+
+The start-up bench reports the time from the later of the supply and iref until every gate line and vcm stays
+within 1 % of its final value (row bias_startup, at most 15 us, the logic's wait). It gives no figure when vcm
+ends more than 5 % of the supply away from half of it, or a gate line ends within 0.3 V of its rail.
+
+The chain bench runs the group's vdd and vss from the bias cell along the columns through the estimated
+resistance of the rails, so a neighbour's current moves a column's source return. The crosstalk bench does
+not yet (see Open items).
 
 Review runs kept out of CI, each through `signoff sim` into its own folder under `build/`:
 
@@ -171,6 +187,8 @@ Review runs kept out of CI, each through `signoff sim` into its own folder under
 | `make review-done-phi2` | chain at ss_cold with the trim ending in mid-phi2, the lines 1 V apart |
 | `make review-settle-codes` | settle at ss_hot and ff_cold with the code forced to 0 and 63 |
 | `make review` | all of the above |
+| `make crossings` | settle and stability, and chain with `--samples 0`, at ss_cold and at the crossings of `sweeps/crossings.toml` |
+| `make mismatch` | chain at ss_hot and ss_cold with 24 samples of seed 2, and settle with 8 samples at every corner (`sweeps/mismatch.toml`) |
 
 ## Open items
 
