@@ -49,15 +49,10 @@ Iref vdd_ref iref pwl(0 0 {t0+1n} 0 {t0+1u} {iref_value})
 Rref vdd_ref iref 20meg
 Cref vdd_ref iref 0.5p
 
-* local bias cell and seven neighbours as gate loads
+* local bias cell and seven neighbours as gate loads, on the rail tap of their mean position so the far
+* column sees the same return drop as with seven taps
 Xbias iref vdd_bias 0 vbp vbpc vbn vbnc vcm novica_bias
-Xload1 vdd_1 vss_1 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload2 vdd_2 vss_2 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload3 vdd_3 vss_3 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload4 vdd_4 vss_4 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload5 vdd_5 vss_5 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload6 vdd_6 vss_6 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload7 vdd_7 vss_7 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload vdd_4 vss_4 vbp vbpc vbn vbnc vcm phi1 novica_gateload columns=7
 
 * line phases, 5 us a line, phi1 1.5 us
 Vphi1 phi1_s 0 pulse(0 {vdd*phases_in_trim} 5u 5n 5n 1.495u 5u)

@@ -32,13 +32,7 @@ Cref vdd iref 0.5p
 
 * local bias cell and seven neighbours as gate loads
 Xbias iref vdd 0 vbp vbpc vbn vbnc vcm novica_bias
-Xload1 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload2 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload3 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload4 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload5 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload6 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
-Xload7 vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload
+Xload vdd 0 vbp vbpc vbn vbnc vcm phi1 novica_gateload columns=7
 
 * line phases, 5 us a line, phi1 1.5 us
 Vphi1 phi1_s 0 pulse(0 {vdd} 5u 5n 5n 1.495u 5u)

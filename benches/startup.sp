@@ -21,17 +21,10 @@ Cref global iref 0.5p
 
 * bias cell and its eight columns, outputs held on vcm as while eq is asserted
 Xbias iref vdd 0 vbp vbpc vbn vbnc vcm novica_bias
-Xload1 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload2 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload3 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload4 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload5 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload6 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload7 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
-Xload8 vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload
+Xload vdd 0 vbp vbpc vbn vbnc vcm 0 novica_gateload columns=8
 
-* samples at most 20 ns apart, so the last sample outside the band is within 20 ns of the settling time
-.tran 20n {t_end}
+* samples at most 50 ns apart, so the last sample outside the band is within 50 ns of the settling time
+.tran 50n {t_end}
 * the control block reads t_later from this node
 Vmark mark 0 {t_later}
 

@@ -211,3 +211,17 @@ buffers on the victim's ground, 0 V current probes in the supplies, 1 kOhm and 5
 and rails of 0.5 and 0.12 ohm a pitch. Rails of 0.1 ohm ran at tt (0.0152 mV), and a pivot tolerance of
 1e-13 ran past the fall but took over 15 minutes where the bench takes 3.4. The crosstalk bench therefore
 still has one supply node, and its shared returns are listed as open in signoff/pending.
+
+Chain run time with seven gate loads
+------------------------------------
+
+A chain run took 6 to 8 minutes at ss_cold when eight runs shared the cores, and the 44 chain runs of a full
+run held CI well over its 30-minute aim. Two settings were tried first. A maximum time step of 20 ns instead of
+5 ns cut the time points from 30063 to 23920 and the CPU time by 17 % at ss_cold, but the Icarus shim of
+d_cosim then stopped with "time reversal" when ngspice rejected a step. The KLU solver was slower than the
+default one. The seven neighbours' gate loads, a third of the chain's transistors, are now one instance of
+novica_gateload with columns = 7, in which every transistor repeats its fingers seven times and every
+capacitor has seven times the area. The node voltages of seven identical loads in parallel are those of one
+such load. In the chain bench it sits on the rail tap of the neighbours' mean position, the fourth, so the
+column at the far end sees the same return drop as with seven taps. The settle, drift, crosstalk and start-up
+benches use the same form.
