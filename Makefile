@@ -73,11 +73,13 @@ review: review-phases-off review-iref-late review-done-phi1 review-done-phi2 rev
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, so the drawn blocks' short runs fill the cores beside the channel's long ones
 signoff: all
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) -O $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml
 
 test: all pytest rules signoff
 	@echo "Open items (signoff/pending):"

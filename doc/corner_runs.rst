@@ -76,3 +76,43 @@ netlists already free of their estimated wire loads), in ``signoff sim sweeps/cr
 and ``signoff sim sweeps/crossings.toml chain --samples 0`` at the four corners. Every row holds at every
 crossing, so no block needed a repair and no crossing was added as a row. The output common mode sits 8.6 to
 18.1 mV from vcm at the step of the settle bench, and 4.7 to 6.7 mV in the chain's first frame.
+
+Start-up of the bias cell
+-------------------------
+
+The start-up bench runs in CI as the row bias_startup. The table gives the time from the later of the supply
+and iref until every gate line and vcm stays within 1 % of its final value, in microseconds, from the full run
+of ``.ci/run`` (schematic of the bias cell and the gate loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp, iref first
+     - 1 us ramp, iref 10 us later
+     - 100 us ramp, iref first
+     - 100 us ramp, iref 10 us later
+   * - tt
+     - 7.96
+     - 4.43
+     - 0
+     - 5.27
+   * - ss_hot
+     - 8.29
+     - 5.36
+     - 0
+     - 5.34
+   * - ss_cold
+     - 8.46
+     - 7.57
+     - 0
+     - 6.91
+   * - ff_cold
+     - 7.58
+     - 2.88
+     - 0
+     - 4.54
+
+With a 100 us ramp and iref present from the start, every line follows the supply within 1 % and has settled
+when the ramp ends. The slowest case is a fast ramp with iref already present, where vcm and the gate
+lines slew up from the rails with the supply and then settle, and it stays 6.5 us inside the logic's wait.

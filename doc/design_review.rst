@@ -147,8 +147,9 @@ listed in signoff/pending.
        configuration, and every channel bench simulates their extracted netlists.
      - ``signoff run`` on signoff/novica_ota.toml, novica_cmfb.toml and novica_caparray.toml; every row of
        signoff/novica.toml on the extraction
-     - Fixed. Settling 0.021 % at ss_hot with the extracted OTA and array (``signoff sim signoff/novica.toml
-       settle --corner ss_hot``); the full run's figures are in the README.
+     - Fixed. Every binding row of signoff/novica.toml is met with the extracted blocks in the full run of
+       ``.ci/run``, settling 0.022 % at ss_hot and trimmed offset -0.098 to 0.024 mV; the three drawn blocks
+       pass DRC, LVS and their own rows (README).
    * - S4
      - With eight columns in eq at once, 16 outputs on vcm and a 3 % mirror error push about 2.4 uA into the
        vcm buffer, and the gate loads of the plan put none of it there.
@@ -187,7 +188,8 @@ listed in signoff/pending.
        iref before and after the supply, and the project's row bias_startup holds the settling of every gate
        line and vcm to 15 us, the logic's wait.
      - startup bench, row bias_startup at every corner
-     - See the README's results.
+     - Met. 0 to 8.46 us over the 16 runs, worst at ss_cold with a 1 us ramp and iref first (full run of
+       ``.ci/run``, schematic of the bias cell and gate loads; doc/corner_runs.rst).
    * - T3
      - The mismatch run in CI has 8 samples of one seed, too few to see the tail of the trimmed offset or the
        spread of the gain error that gain fixed-pattern noise needs.

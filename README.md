@@ -33,43 +33,57 @@ capacitor to the rail of the devices it biases, because a gate voltage is only d
 
 ## Results
 
-Every figure below comes from the schematic: no block is drawn yet. "Full run" is the last run of
-`signoff run signoff/novica.toml` on 2026-12-25, which ended SIGNOFF OPEN, over the four corners of the
-specification (tt at 3.3 V and 27 C; ss at 3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and
-8 mismatch samples where a row asks for them. Each figure is the worst over the row's corners and samples.
+The figures below come from the full run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run
+signoff/novica.toml`, SIGNOFF OPEN), over the four corners of the specification (tt at 3.3 V and 27 C; ss at
+3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and 8 mismatch samples where a row asks for them.
+Each figure is the worst over the row's corners and samples. "Extracted" means that the bench simulated the
+extracted netlists of the drawn OTA, CMFB and capacitor array, with every other block from its schematic;
+signoff prints such rows as met on the schematic, because part of the netlist is schematic.
 
-| Row | Limit | Worst | Where | Run |
+| Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed | -1 to 1 mV | -0.146 mV (all 32 from -0.146 to 0.033) | ss_hot, sample 7 | full run |
-| offset_untrimmed_sigma | none (stretch) | 0.565 mV sigma | tt, 8 samples, search bypassed | full run |
-| trim_time | at most 40 us | 29.26 us | ss_hot, sample 1 | full run |
-| power | at most 60 uW | 47.6 uW | tt | full run |
-| power_stretch | at most 25 uW (stretch) | 47.6 uW, missed | tt | full run |
-| function_typical | at most 1 % | 0.062 % | tt | full run |
-| function | at most 1 % | 0.089 % | ss_hot | full run |
-| crosstalk | -0.2 to 0.2 mV | 0.013 mV | tt | full run |
-| settling | at most 0.1 % | 0.020 % | ss_hot | full run |
-| gain_error | none (stretch) | -0.057 to -0.042 % | all corners | full run |
-| phase_margin_differential | at least 60 deg | 90.8 deg | ff_cold | full run |
-| phase_margin_common_mode | at least 50 deg | 87.9 deg | ff_cold | full run |
-| noise | at most 300 uV | 159.5 uV | ff_cold at 85 C | full run |
-| offset_drift (the project's row) | -1 to 1 mV | -0.164 mV | ss_hot, pair offset 3.4 mV | full run |
+| offset_trimmed | -1 to 1 mV | -0.098 mV (all 32 from -0.098 to 0.024) | ff_cold, sample 5 | extracted |
+| offset_untrimmed_sigma | none (stretch) | 0.623 mV sigma | tt, 8 samples, search bypassed | extracted |
+| trim_time | at most 40 us | 29.26 us | ss_hot, sample 3 | extracted |
+| power | at most 60 uW | 47.0 uW | tt | extracted |
+| power_stretch | at most 25 uW (stretch) | 47.0 uW, missed | tt | extracted |
+| function_typical | at most 1 % | 0.050 % | tt | extracted |
+| function | at most 1 % | 0.074 % | ss_hot | extracted |
+| crosstalk | -0.2 to 0.2 mV | 0.021 mV | ff_cold | extracted |
+| settling | at most 0.1 % | 0.022 % | ss_hot | extracted |
+| gain_error | none (stretch) | -0.040 to -0.028 % | all corners | extracted |
+| phase_margin_differential | at least 60 deg | 90.4 deg | ff_cold | extracted |
+| phase_margin_common_mode | at least 50 deg | 88.2 deg | ff_cold | extracted |
+| noise | at most 300 uV | 158.1 uV | ff_cold at 85 C | extracted |
+| offset_drift (the project's row) | -1 to 1 mV | -0.162 mV | tt, pair offset -3.4 mV | extracted |
+| bias_startup (the project's row) | at most 15 us | 8.46 us (16 runs from 0 to 8.46) | ss_cold, 1 us ramp, iref first | schematic (bias cell and gate loads) |
+| ota_dc_gain (signoff/novica_ota.toml) | at least 70 dB | 88.2 dB | ss_cold | extracted |
+| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.916 | ff_cold, 50 mV below vcm | extracted |
+| caparray_ratio (signoff/novica_caparray.toml) | 3.98 to 4.02 | 3.9991 | ff_cold | extracted |
 | logic_routing and the four slack rows | no violations, slack at least 0 | not measured | | the flow script is not written yet |
 | logic_bench, logic_reset | no failures, no unknown outputs | not measured | | the logic bench is not written yet |
 | model_agreement, fpn_stretch | at most 0.03 %, at most 0.3 mV | not measured | | the model is not built yet |
 
-The rows not measured and the missed stretch goal are listed in `signoff/pending`.
+In the 32 trimmed chain runs the search ends on codes 15 to 43, never on a rail, the output common mode sits
+-19.0 to 22.3 mV from vcm at the strobes and -13.5 to 17.1 mV in the first frame, and vcm is 1.47 to 1.82 V
+at the first strobe (vdd/2 at each corner's supply). The three drawn blocks pass DRC and LVS, and their planted
+faults are caught: the CMFB's refresh capacitors returned to vcm move cmfb_cm_gain to -21.3 to 23.2, and the
+OTA's tracks drawn 0.4 um wide fail the kit's DRC. Corner crossings, mismatch beyond CI and the runs of the
+design review are recorded in `doc/corner_runs.rst` and `doc/design_review.rst`.
+
+The rows not measured, the missed stretch goal and the parts not built yet are listed in `signoff/pending`.
 
 ## Setting up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim code model and Icarus Verilog's
-`ivlng` bridge, Icarus Verilog, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off
-command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure
+`ivlng` bridge, Icarus Verilog, KLayout, Python 3 with numpy, scipy, pytest and the klayout module, and
+`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure
 is on the pending list in `signoff/pending`.
 
 ```
 make sim     # the chain bench at the typical corner, through signoff sim
-make test    # the Python tests, then signoff run on every configuration in signoff/
+make layout  # the drawn blocks into build/gds
+make test    # the Python tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
 `make sim CORNER=ss_hot` runs the chain bench at another corner. `make test` prints `signoff/pending` at the end
@@ -137,6 +151,29 @@ estimated wire loads in their schematics.
 | novica_gateload | the devices of one column on the shared lines, at their operating point, with the eq current and CMFB refresh |
 | novica_trim | `rtl/novica_trim.sv`, wait counter, bit sequencer and 6-bit SAR register |
 
+## Layout
+
+The OTA, the CMFB and the capacitor array are drawn by one short KLayout script each in `layout/`, which places
+the kit's PCells (SG13_dev) and wires them by hand-placed straps. `make layout` writes `build/gds/CELL.gds`, and
+each block has a configuration of kind analog of its own (`signoff/novica_ota.toml` and the others) for DRC,
+LVS, extraction and one row on the block alone. `layout/plot.py` draws the pictures below from the GDS.
+
+| Block | Size | Matching | Own row | Extracted wiring |
+|---|---|---|---|---|
+| novica_ota | 49.6 um x 54.7 um | input pair `D A B B A D` (each side two halves of four fingers), folding sinks in two rows `D c a b a b d D` over `D d b D a D c D`, cascodes `D P N N P D`, top sources and tail `D P N T T N P D` | ota_dc_gain at least 70 dB | 225.5 fF |
+| novica_cmfb | 40.3 um x 11.3 um | the two halves mirrored about the centre, each cmim its own instance | cmfb_cm_gain 0.85 to 1.05 | 87.7 fF |
+| novica_caparray | 110.2 um x 64.7 um | rows `P P p P P` and `N N n N N` (Cs of each side around its own Cf) inside a ring of dummy units on vss | caparray_ratio 3.98 to 4.02 | 178.0 fF |
+
+Every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and no space beside a wide
+line is below the kit's wide-metal spacing, by `layout/rules.py` (`make rules`, run by `make test`). The
+worst N+ area is 14.3 um from a tie, in the OTA.
+
+![novica_ota](doc/novica_ota.png)
+
+![novica_cmfb](doc/novica_cmfb.png)
+
+![novica_caparray](doc/novica_caparray.png)
+
 ## Benches
 
 The benches are plain ngspice decks in `benches/`. Each drives its inputs through a source impedance with real
@@ -193,8 +230,9 @@ Review runs kept out of CI, each through `signoff sim` into its own folder under
 ## Open items
 
 Every row of the specification that is not met, and every part not yet built, is listed in `signoff/pending`,
-which `make test` prints. Not built yet are the drawn OTA, CMFB and capacitor array with their extracted runs,
-the error model, the logic's bench and flow, the four planted faults, the corner crossings and the datasheet.
-The stretch goal for power is missed (47.6 uW against 25 uW), and a chain run takes 3.6 minutes alone at
-ss_cold against an aim of 2. The design review is kept in `doc/design_review.rst` and the design failures met so far
-in `doc/design_notes.rst`.
+which `make test` prints. Not built yet are the error model, the logic's bench and flow, the planted faults of
+the model and of the logic, and the datasheet. The crosstalk bench does not yet carry the group's rails,
+because ngspice stops at the fall of trim_en with them in place (design notes), and signoff will not run the
+layout rule script as a bench, so `make rules` runs it instead. The stretch goal for power is missed. The
+design review is kept in `doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`,
+and the runs outside CI in `doc/corner_runs.rst`.
