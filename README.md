@@ -148,7 +148,7 @@ estimated wire loads in their schematics.
 | novica_trimdac | 6-bit binary current steering into the folding nodes, units of six stacked 0.5u/10u devices on vbp |
 | novica_comparator | double-tail clocked comparator with a hold latch and an output stage on vddd |
 | novica_lsup | 1.2 V to 3.3 V cross-coupled level shifter |
-| novica_gateload | the devices of one column on the shared lines, at their operating point, with the eq current and CMFB refresh |
+| novica_gateload | the devices of one column on the shared lines, at their operating point, with the eq current and CMFB refresh; its parameter columns makes one instance stand for that many identical neighbours |
 | novica_trim | `rtl/novica_trim.sv`, wait counter, bit sequencer and 6-bit SAR register |
 
 ## Layout
@@ -182,7 +182,7 @@ the models, corners and mismatch samples.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| chain | bias cell, one column, seven gate loads and the trim logic through d_cosim, power-up, trim and four frames (zero, +full scale, -full scale, zero); the group's rails run from the bias cell with the column at the far end | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
+| chain | bias cell, one column, the seven neighbours as gate loads and the trim logic through d_cosim, power-up, trim and four frames (zero, +full scale, -full scale, zero); the group's rails run from the bias cell with the column at the far end | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
 | settle | one column with forced code, 0.5 V differential steps of both signs | error_pct, gain_error_pct, casc_min_ua |
 | stability | .ac loop gain in reset and amplify, and of the common-mode loop with the CMFB held in share | pm_diff_deg, pm_cm_deg, out_cm_error_mv |
 | noise | .noise in reset and amplify at 85 C, estimate from three variances | noise_uv and its parts, rhigh_noise_ratio |
@@ -233,6 +233,7 @@ Every row of the specification that is not met, and every part not yet built, is
 which `make test` prints. Not built yet are the error model, the logic's bench and flow, the planted faults of
 the model and of the logic, and the datasheet. The crosstalk bench does not yet carry the group's rails,
 because ngspice stops at the fall of trim_en with them in place (design notes), and signoff will not run the
-layout rule script as a bench, so `make rules` runs it instead. The stretch goal for power is missed. The
+layout rule script as a bench, so `make rules` runs it instead. The stretch goal for power is missed, and
+`.ci/run` takes 31.0 minutes on 8 cores against an aim of 30, 27 of them in the 44 chain runs. The
 design review is kept in `doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`,
 and the runs outside CI in `doc/corner_runs.rst`.
