@@ -116,3 +116,38 @@ of ``.ci/run`` (schematic of the bias cell and the gate loads).
 With a 100 us ramp and iref present from the start, every line follows the supply within 1 % and has settled
 when the ramp ends. The slowest case is a fast ramp with iref already present, where vcm and the gate
 lines slew up from the rails with the supply and then settle, and it stays 6.5 us inside the logic's wait.
+
+Mismatch beyond CI
+------------------
+
+``make mismatch`` ran the chain bench at ss_hot and ss_cold with 24 samples of seed 2 each, trimmed and with
+the search bypassed, and the settle bench with 8 samples at each of the four corners (``sweeps/mismatch.toml``,
+extracted OTA, CMFB and capacitor array, the other blocks from their schematics). It took 44 minutes on
+8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - trimmed offset, 24 samples (mV)
+     - -0.111 to 0.045 over both corners
+     -
+   * - offset before trim, sigma of 24 samples (mV)
+     - 0.523
+     - 0.497
+   * - trim time (us)
+     - 29.255 to 29.258 over both corners
+     -
+
+Over the 48 trimmed runs the search ends on codes 21 to 43, the output common mode sits -25.3 to 31.2 mV from
+vcm at the strobes and -20.4 to 25.3 mV in the first frame, and vcm is 1.461 to 1.529 V at the first strobe.
+The bypassed runs give offsets of -0.906 to 0.852 mV before trim.
+
+The gain error over 31 settle samples is -0.117 to 0.104 %, with a sigma of 0.068 to 0.075 % at each corner
+(mean -0.023 to -0.035 %). This spread is what the model will need for gain fixed-pattern noise. Settling
+stays at 0.0056 to 0.027 %, and the lowest NMOS cascode current in slew is 0.476 uA.
+
+One settle run failed: at ff_cold, sample 7, ngspice stopped with "timestep too small" at 24.947 us, as phi2
+falls, naming the supply node vdd. It is listed as open in signoff/pending.

@@ -197,7 +197,9 @@ listed in signoff/pending.
      - ``make mismatch`` runs the chain at ss_hot and ss_cold with 24 samples of seed 2, bypassed and
        trimmed, and the settle bench with 8 samples at every corner.
      - ``make mismatch`` (sweeps/mismatch.toml)
-     - See doc/corner_runs.rst.
+     - Met where it ran. Trimmed offset -0.111 to 0.045 mV over 48 samples at ss_hot and ss_cold, spread
+       before trim 0.50 to 0.52 mV sigma, gain error -0.117 to 0.104 % over 31 settle samples. One settle
+       sample at ff_cold stopped with "timestep too small" (doc/corner_runs.rst, signoff/pending).
    * - T4
      - The chain and crosstalk benches tie every column's vdd and vss to one ideal node, so the shared source
        return that couples neighbours is absent.
