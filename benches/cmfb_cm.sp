@@ -1,4 +1,4 @@
-NOVICA CMFB common-mode transfer: bias cell, CMFB, outputs driven off vcm, vctl on the OTA's CMFB fingers
+NOVICA CMFB common-mode transfer: bias cell, CMFB, outputs driven off half the supply, vctl on the OTA's CMFB fingers
 .include ../circuits/novica_bias.spice
 .include ../circuits/novica_cmfb.spice
 
@@ -16,10 +16,10 @@ Rref vdd iref 20meg
 Cref vdd iref 0.5p
 Xbias iref vdd 0 vbp vbpc vbn vbnc vcm novica_bias
 
-* outputs at vcm+dcm common mode and +-vd, through the OTA's output resistance
-Ecm cm_e 0 vcm 0 1
-Voutp outp_s cm_e {dcm+vd}
-Voutn outn_s cm_e {dcm-vd}
+* outputs dcm off half the supply and +-vd apart, through the OTA's output resistance; the transfer is read
+* against the bias cell's own vcm, so its offset from half the supply only moves the common-mode step
+Voutp outp_s 0 pwl(0 0 1u {vdd/2+dcm+vd})
+Voutn outn_s 0 pwl(0 0 1u {vdd/2+dcm-vd})
 Routp outp_s outp 10k
 Routn outn_s outn 10k
 Xadc_p outp 0 cap_cmim w=25.7u l=25.7u

@@ -222,6 +222,7 @@ d_cosim then stopped with "time reversal" when ngspice rejected a step. The KLU 
 default one. The seven neighbours' gate loads, a third of the chain's transistors, are now one instance of
 novica_gateload with columns = 7, in which every transistor repeats its fingers seven times and every
 capacitor has seven times the area. The node voltages of seven identical loads in parallel are those of one
-such load. In the chain bench it sits on the rail tap of the neighbours' mean position, the fourth, so the
+such load. Mismatch is drawn once for the instance, over seven times the area, and each capacitor's
+perimeter grows by the square root of seven rather than seven, about 0.5 % less fringe. In the chain bench it sits on the rail tap of the neighbours' mean position, the fourth, so the
 column at the far end sees the same return drop as with seven taps. The settle, drift, crosstalk and start-up
 benches use the same form.

@@ -38,7 +38,7 @@ signoff/novica.toml`, SIGNOFF OPEN), over the four corners of the specification 
 3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and 8 mismatch samples where a row asks for them.
 Each figure is the worst over the row's corners and samples. "Extracted" means that the bench simulated the
 extracted netlists of the drawn OTA, CMFB and capacitor array, with every other block from its schematic;
-signoff prints such rows as met on the schematic, because part of the netlist is schematic.
+signoff prints these rows as met on the schematic.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ signoff prints such rows as met on the schematic, because part of the netlist is
 | offset_drift (the project's row) | -1 to 1 mV | -0.162 mV | tt, pair offset -3.4 mV | extracted |
 | bias_startup (the project's row) | at most 15 us | 8.46 us (16 runs from 0 to 8.46) | ss_cold, 1 us ramp, iref first | schematic (bias cell and gate loads) |
 | ota_dc_gain (signoff/novica_ota.toml) | at least 70 dB | 88.2 dB | ss_cold | extracted |
-| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.916 | ff_cold, 50 mV below vcm | extracted |
+| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.916 (8 values to 0.984) | ff_cold, outputs 50 mV low | extracted |
 | caparray_ratio (signoff/novica_caparray.toml) | 3.98 to 4.02 | 3.9991 | ff_cold | extracted |
 | logic_routing and the four slack rows | no violations, slack at least 0 | not measured | | the flow script is not written yet |
 | logic_bench, logic_reset | no failures, no unknown outputs | not measured | | the logic bench is not written yet |
@@ -67,7 +67,7 @@ signoff prints such rows as met on the schematic, because part of the netlist is
 In the 32 trimmed chain runs the search ends on codes 15 to 43, never on a rail, the output common mode sits
 -19.0 to 22.3 mV from vcm at the strobes and -13.5 to 17.1 mV in the first frame, and vcm is 1.47 to 1.82 V
 at the first strobe (vdd/2 at each corner's supply). The three drawn blocks pass DRC and LVS, and their planted
-faults are caught: the CMFB's refresh capacitors returned to vcm move cmfb_cm_gain to -21.3 to 23.2, and the
+faults are caught: the CMFB's refresh capacitors returned to vcm move cmfb_cm_gain to -19.4 to 25.3, and the
 OTA's tracks drawn 0.4 um wide fail the kit's DRC. Corner crossings, mismatch beyond CI and the runs of the
 design review are recorded in `doc/corner_runs.rst` and `doc/design_review.rst`.
 
