@@ -215,9 +215,10 @@ listed in signoff/pending.
      - The drift search changes the code between the frames of one transient and needs five to seven
        transients; bypassed chain runs start their frames two lines earlier.
      - one whole ``.ci/run`` on a clean clone
-     - Open. ``.ci/run`` on a clean clone with an empty HOME took 31.0 minutes (spec check 1828 s, 239 CPU
-       minutes), down from 39, with the drift runs at 1.7 to 1.8 minutes and one gate load instance standing for
-       the neighbours (design notes). The 44 chain runs take 27 minutes of it.
+     - Open. ``.ci/run`` on a clean clone took 31.0 minutes with an empty HOME (spec check 1828 s, 239 CPU
+       minutes) and 25.2 minutes in a later run of the same checks (1480 s, 193 CPU minutes), down from 39,
+       with the drift runs at 1.7 to 1.8 minutes and one gate load instance standing for the neighbours
+       (design notes). The 44 chain runs take most of it, so the margin to 30 minutes is thin.
    * - T6
      - The noise post script kept its own copy of the chain post script's log reader, so a fix to one would
        miss the other.

@@ -234,6 +234,7 @@ which `make test` prints. Not built yet are the error model, the logic's bench a
 the model and of the logic, and the datasheet. The crosstalk bench does not yet carry the group's rails,
 because ngspice stops at the fall of trim_en with them in place (design notes), and signoff will not run the
 layout rule script as a bench, so `make rules` runs it instead. The stretch goal for power is missed, and
-`.ci/run` takes 31.0 minutes on 8 cores against an aim of 30, 27 of them in the 44 chain runs. The
+`.ci/run` took 25.2 and 31.0 minutes on 8 cores in two runs of the same checks, against an aim of 30, most
+of it in the 44 chain runs. The
 design review is kept in `doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`,
 and the runs outside CI in `doc/corner_runs.rst`.
