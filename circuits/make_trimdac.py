@@ -5,7 +5,7 @@ from pathlib import Path
 
 # unit fingers and stack height
 stages = 6
-wu = 0.5
+wu = 0.8
 z1, z2 = 0.34, 0.38
 
 def diffusion(w, ng):
@@ -34,7 +34,7 @@ for k in range(6):
         src = "vdd" if s == 1 else f"s{k}_{s-1}"
         drn = f"c{k}" if s == stages else f"s{k}_{s}"
         if s == 1:
-            why = (f"{n} fingers of 0.5u/10u, " if n > 1 else "one finger of 0.5u/10u, ") + "six in series give 9.2 nA a unit at tt"
+            why = (f"{n} fingers of {wu:g}u/10u, " if n > 1 else f"one finger of {wu:g}u/10u, ") + "six in series give 9.8 nA a unit at tt, 0.5 mV a code at the OTA input"
         else:
             why = "series stage, same fingers as the first"
         lines.append(f"XMS{k}_{s} {drn} vbp {src} vdd sg13_hv_pmos w={w:g}u l=10u ng={n} {diffusion(w, n)} $ {why}")

@@ -10,19 +10,19 @@ XM1 fn vcm tail tail sg13_hv_pmos w={columns*32u} l=1u ng={columns*2} as={column
 XM2 fp vcm tail tail sg13_hv_pmos w={columns*32u} l=1u ng={columns*2} as={columns*5.44p} ad={columns*5.44p} ps={columns*33.36u} pd={columns*33.36u} $ both halves of the other pair device
 
 * trim DAC at its reset code 100000: the six-high stacks of novica_trimdac with all 63 unit fingers,
-* because their 1890 um2 of gate area is the largest load a column puts on vbp
-XMDP1 dp1 vbp vdd vdd sg13_hv_pmos w={columns*16u} l=10u ng={columns*32} as={columns*3.19p} ad={columns*3.04p} ps={columns*29.76u} pd={columns*28.16u} $ bit 5, 32 unit fingers of 0.5u/10u, 0.29 uA into fp
-XMDP2 dp2 vbp dp1 vdd sg13_hv_pmos w={columns*16u} l=10u ng={columns*32} as={columns*3.19p} ad={columns*3.04p} ps={columns*29.76u} pd={columns*28.16u} $ series stage, same fingers as the first
-XMDP3 dp3 vbp dp2 vdd sg13_hv_pmos w={columns*16u} l=10u ng={columns*32} as={columns*3.19p} ad={columns*3.04p} ps={columns*29.76u} pd={columns*28.16u} $ series stage, same fingers as the first
-XMDP4 dp4 vbp dp3 vdd sg13_hv_pmos w={columns*16u} l=10u ng={columns*32} as={columns*3.19p} ad={columns*3.04p} ps={columns*29.76u} pd={columns*28.16u} $ series stage, same fingers as the first
-XMDP5 dp5 vbp dp4 vdd sg13_hv_pmos w={columns*16u} l=10u ng={columns*32} as={columns*3.19p} ad={columns*3.04p} ps={columns*29.76u} pd={columns*28.16u} $ series stage, same fingers as the first
-XMDP6 fp vbp dp5 vdd sg13_hv_pmos w={columns*16u} l=10u ng={columns*32} as={columns*3.19p} ad={columns*3.04p} ps={columns*29.76u} pd={columns*28.16u} $ series stage, same fingers as the first
-XMDN1 dn1 vbp vdd vdd sg13_hv_pmos w={columns*15.5u} l=10u ng={columns*31} as={columns*3.02p} ad={columns*3.02p} ps={columns*28.08u} pd={columns*28.08u} $ bits 0 to 4, 31 unit fingers of 0.5u/10u, 0.29 uA into fn
-XMDN2 dn2 vbp dn1 vdd sg13_hv_pmos w={columns*15.5u} l=10u ng={columns*31} as={columns*3.02p} ad={columns*3.02p} ps={columns*28.08u} pd={columns*28.08u} $ series stage, same fingers as the first
-XMDN3 dn3 vbp dn2 vdd sg13_hv_pmos w={columns*15.5u} l=10u ng={columns*31} as={columns*3.02p} ad={columns*3.02p} ps={columns*28.08u} pd={columns*28.08u} $ series stage, same fingers as the first
-XMDN4 dn4 vbp dn3 vdd sg13_hv_pmos w={columns*15.5u} l=10u ng={columns*31} as={columns*3.02p} ad={columns*3.02p} ps={columns*28.08u} pd={columns*28.08u} $ series stage, same fingers as the first
-XMDN5 dn5 vbp dn4 vdd sg13_hv_pmos w={columns*15.5u} l=10u ng={columns*31} as={columns*3.02p} ad={columns*3.02p} ps={columns*28.08u} pd={columns*28.08u} $ series stage, same fingers as the first
-XMDN6 fn vbp dn5 vdd sg13_hv_pmos w={columns*15.5u} l=10u ng={columns*31} as={columns*3.02p} ad={columns*3.02p} ps={columns*28.08u} pd={columns*28.08u} $ series stage, same fingers as the first
+* because their 3024 um2 of gate area is the largest load a column puts on vbp
+XMDP1 dp1 vbp vdd vdd sg13_hv_pmos w={columns*25.6u} l=10u ng={columns*32} as={columns*5.104p} ad={columns*4.864p} ps={columns*39.96u} pd={columns*37.76u} $ bit 5, 32 unit fingers of 0.8u/10u, 0.31 uA into fp
+XMDP2 dp2 vbp dp1 vdd sg13_hv_pmos w={columns*25.6u} l=10u ng={columns*32} as={columns*5.104p} ad={columns*4.864p} ps={columns*39.96u} pd={columns*37.76u} $ series stage, same fingers as the first
+XMDP3 dp3 vbp dp2 vdd sg13_hv_pmos w={columns*25.6u} l=10u ng={columns*32} as={columns*5.104p} ad={columns*4.864p} ps={columns*39.96u} pd={columns*37.76u} $ series stage, same fingers as the first
+XMDP4 dp4 vbp dp3 vdd sg13_hv_pmos w={columns*25.6u} l=10u ng={columns*32} as={columns*5.104p} ad={columns*4.864p} ps={columns*39.96u} pd={columns*37.76u} $ series stage, same fingers as the first
+XMDP5 dp5 vbp dp4 vdd sg13_hv_pmos w={columns*25.6u} l=10u ng={columns*32} as={columns*5.104p} ad={columns*4.864p} ps={columns*39.96u} pd={columns*37.76u} $ series stage, same fingers as the first
+XMDP6 fp vbp dp5 vdd sg13_hv_pmos w={columns*25.6u} l=10u ng={columns*32} as={columns*5.104p} ad={columns*4.864p} ps={columns*39.96u} pd={columns*37.76u} $ series stage, same fingers as the first
+XMDN1 dn1 vbp vdd vdd sg13_hv_pmos w={columns*24.8u} l=10u ng={columns*31} as={columns*4.832p} ad={columns*4.832p} ps={columns*37.68u} pd={columns*37.68u} $ bits 0 to 4, 31 unit fingers of 0.8u/10u, 0.30 uA into fn
+XMDN2 dn2 vbp dn1 vdd sg13_hv_pmos w={columns*24.8u} l=10u ng={columns*31} as={columns*4.832p} ad={columns*4.832p} ps={columns*37.68u} pd={columns*37.68u} $ series stage, same fingers as the first
+XMDN3 dn3 vbp dn2 vdd sg13_hv_pmos w={columns*24.8u} l=10u ng={columns*31} as={columns*4.832p} ad={columns*4.832p} ps={columns*37.68u} pd={columns*37.68u} $ series stage, same fingers as the first
+XMDN4 dn4 vbp dn3 vdd sg13_hv_pmos w={columns*24.8u} l=10u ng={columns*31} as={columns*4.832p} ad={columns*4.832p} ps={columns*37.68u} pd={columns*37.68u} $ series stage, same fingers as the first
+XMDN5 dn5 vbp dn4 vdd sg13_hv_pmos w={columns*24.8u} l=10u ng={columns*31} as={columns*4.832p} ad={columns*4.832p} ps={columns*37.68u} pd={columns*37.68u} $ series stage, same fingers as the first
+XMDN6 fn vbp dn5 vdd sg13_hv_pmos w={columns*24.8u} l=10u ng={columns*31} as={columns*4.832p} ad={columns*4.832p} ps={columns*37.68u} pd={columns*37.68u} $ series stage, same fingers as the first
 
 * folding sinks, the vctl fingers on vbn as during eq
 XMSP fp vbn vss vss sg13_hv_nmos w={columns*22u} l=4u ng={columns*5} as={columns*7.48p} ad={columns*7.48p} ps={columns*47.4u} pd={columns*47.4u} $ five sink fingers of one side
