@@ -4,7 +4,7 @@
 import math
 import re
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+VALUE = re.compile(r"^\s*([@A-Za-z_][\w.@\[\]()]*)\s*=\s*(\S+)")
 
 
 class FigureError(Exception):
@@ -12,14 +12,17 @@ class FigureError(Exception):
 
 
 def read_measures(text):
-    """Return {name: value} of every 'name = number' line; the last value of a name wins."""
+    """Return {name: value} of every 'name = number' line; the last value of a name wins.
+
+    Names may be device parameters such as @n.xm1.nsg13_hv_pmos[gm], and a complex value gives its real part.
+    """
     found = {}
     for line in text.splitlines():
         match = VALUE.match(line)
         if not match:
             continue
         try:
-            found[match[1].lower()] = float(match[2].rstrip(","))
+            found[match[1].lower()] = float(match[2].split(",")[0])
         except ValueError:
             found[match[1].lower()] = math.nan
     return found

@@ -122,3 +122,12 @@ def test_script_prints_figures(tmp_path):
     assert done.returncode == 0
     assert "offset_mv = -1" in done.stdout
     assert "error_pct = 0.5" in done.stdout
+
+
+def test_log_reader_takes_device_parameters_and_real_parts():
+    from measures import read_measures
+
+    found = read_measures("@n.xm1.nsg13_hv_pmos[gm] = 3.9e-05\nloop_gain = 2.5e+03,-1.0e+01\nbad = x\n")
+    assert found["@n.xm1.nsg13_hv_pmos[gm]"] == 3.9e-05
+    assert found["loop_gain"] == 2.5e3
+    assert found["bad"] != found["bad"]
