@@ -104,6 +104,8 @@ XRN rn_di rn_g rn_s 0 sg13_hv_nmos w=16.6u l=2u ng=1 as=5.644p ad=5.644p ps=33.8
 
 .tran 20n 40.6u
 .save v(outp) v(outn) v(vinp) v(vinn) v(vcm) i(vrp_i) i(vrn_i)
+* the table of the step in the log feeds the datasheet's settling plot
+.print tran v(outp) v(outn) v(vinp) v(vinn)
 
 * first step: output from zero to +full scale
 .meas tran out_before1 find par('v(outp)-v(outn)') at=26.55u
