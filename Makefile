@@ -8,19 +8,22 @@ CORNER ?= tt
 .PHONY: all layout rules sim crossings mismatch test pytest signoff clean review review-phases-off review-iref-late review-done-phi1 review-done-phi2 review-settle-codes
 
 DRAWN := novica_ota novica_cmfb novica_caparray
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 all: build/novica_trim.vvp layout
 
 # drawn blocks from the kit's PCells
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# The kit's PCell library writes each module it loads to one fixed name in TMPDIR and deletes it after, so
+# two KLayout runs that start together can lose a module: every run gets a TMPDIR of its own, and the kit's
+# path is given to the drawing runs alone.
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	klayout -zz -r $<
+	scratch=$$(mktemp -d) && KLAYOUT_PATH=$(KIT_KLAYOUT) TMPDIR=$$scratch klayout -zz -r $<; \
+		status=$$?; rm -rf "$$scratch"; exit $$status
 
-# LU.b and wide-line spacing on every drawn block, in place of a signoff bench
+# LU.b and wide-line spacing on every drawn block, also the bench rules of signoff/novica.toml
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds) > build/rules.txt
 	@cat build/rules.txt
@@ -70,6 +73,20 @@ mismatch: all
 
 review: review-phases-off review-iref-late review-done-phi1 review-done-phi2 review-settle-codes
 
+# error model's frame map, FPN against trim bits and noise against temperature, from its tt block runs
+.PHONY: model-sweeps
+model-sweeps: all
+	NOVICA_MODEL_SWEEPS=$(CURDIR)/build/model-sweeps $(SIGNOFF) sim signoff/novica.toml model --corner tt --out build/model-sweeps
+
+# datasheet plots from a full run's folders and the mismatch run, labelled with the run that made them
+DATASHEET_RUN ?= build/signoff/novica
+DATASHEET_LABEL ?= signoff run signoff/novica.toml
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) doc/datasheet_plots.py --label "$(DATASHEET_LABEL)" \
+		--settle-log $(DATASHEET_RUN)/spec/settle/tt/run.log --chain $(DATASHEET_RUN)/spec/chain \
+		--noise $(DATASHEET_RUN)/spec/noise/ff_cold_temp_85 --frame $(DATASHEET_RUN)/spec/model/tt/frame.csv
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -81,9 +98,27 @@ signoff-%:
 	@echo "signoff run signoff/$*.toml"
 	$(SIGNOFF) run signoff/$*.toml
 
-test: all pytest rules signoff
+test: all pytest signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 clean:
 	rm -rf build
+
+.PHONY: logic flow
+
+# trim logic benches in Icarus, failing on any failure or unknown output
+logic:
+	mkdir -p build/logic
+	benches/logic.sh > build/logic/figures.txt || { cat build/logic/figures.txt; exit 1; }
+	@cat build/logic/figures.txt
+	@grep -qx "failures = 0" build/logic/figures.txt || { echo "the logic bench failed"; exit 1; }
+	@grep -qx "unknown_outputs = 0" build/logic/figures.txt || { echo "unknown outputs after reset"; exit 1; }
+
+# trim logic through the stock OpenROAD flow into build/flow, failing on a violation or a negative slack
+FLOW_REPORTS := build/flow/reports/ihp-sg13g2/novica_trim/base
+
+flow:
+	flow/run_flow.sh
+	@$(PYTHON) flow/flow_report.py --check --drc $(FLOW_REPORTS)/5_route_drc.rpt \
+		--slow build/flow/timing_slow.log --fast build/flow/timing_fast.log > /dev/null

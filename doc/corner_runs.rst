@@ -72,7 +72,7 @@ level shifters, the trim DAC and the logic.
      - 53.3
 
 These figures come from the schematic (the run was made before the blocks were drawn, with the OTA and CMFB
-netlists already free of their estimated wire loads), in ``signoff sim sweeps/crossings.toml settle stability``
+netlists already free of their estimated wire loads, and before the trim DAC's unit fingers were widened), in ``signoff sim sweeps/crossings.toml settle stability``
 and ``signoff sim sweeps/crossings.toml chain --samples 0`` at the four corners. Every row holds at every
 crossing, so no block needed a repair and no crossing was added as a row. The output common mode sits 8.6 to
 18.1 mV from vcm at the step of the settle bench, and 4.7 to 6.7 mV in the chain's first frame.
@@ -82,7 +82,8 @@ Start-up of the bias cell
 
 The start-up bench runs in CI as the row bias_startup. The table gives the time from the later of the supply
 and iref until every gate line and vcm stays within 1 % of its final value, in microseconds, from the full run
-of ``.ci/run`` (schematic of the bias cell and the gate loads).
+of ``.ci/run`` of 2026-12-26 (schematic of the bias cell and the gate loads, with the trim DAC's wider
+unit fingers on vbp).
 
 .. list-table::
    :header-rows: 1
@@ -93,37 +94,37 @@ of ``.ci/run`` (schematic of the bias cell and the gate loads).
      - 100 us ramp, iref first
      - 100 us ramp, iref 10 us later
    * - tt
-     - 7.96
-     - 4.43
+     - 7.02
+     - 6.36
      - 0
-     - 5.27
+     - 6.03
    * - ss_hot
-     - 8.29
-     - 5.36
+     - 7.33
+     - 6.53
      - 0
-     - 5.34
+     - 6.21
    * - ss_cold
-     - 8.46
-     - 7.57
+     - 11.09
+     - 8.40
      - 0
-     - 6.91
+     - 7.75
    * - ff_cold
-     - 7.58
-     - 2.88
+     - 6.04
+     - 5.25
      - 0
-     - 4.54
+     - 5.22
 
 With a 100 us ramp and iref present from the start, every line follows the supply within 1 % and has settled
 when the ramp ends. The slowest case is a fast ramp with iref already present, where vcm and the gate
-lines slew up from the rails with the supply and then settle, and it stays 6.5 us inside the logic's wait.
+lines slew up from the rails with the supply and then settle, and it stays 3.9 us inside the logic's wait.
 
 Mismatch beyond CI
 ------------------
 
 ``make mismatch`` ran the chain bench at ss_hot and ss_cold with 24 samples of seed 2 each, trimmed and with
 the search bypassed, and the settle bench with 8 samples at each of the four corners (``sweeps/mismatch.toml``,
-extracted OTA, CMFB and capacitor array, the other blocks from their schematics). It took 44 minutes on
-8 cores.
+extracted OTA, CMFB and capacitor array, the other blocks from their schematics, the trim DAC with its 0.8u
+unit fingers). It took 57 minutes on 8 cores on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -132,22 +133,23 @@ extracted OTA, CMFB and capacitor array, the other blocks from their schematics)
      - ss_hot
      - ss_cold
    * - trimmed offset, 24 samples (mV)
-     - -0.111 to 0.045 over both corners
+     - -0.152 to 0.047 over both corners
      -
    * - offset before trim, sigma of 24 samples (mV)
-     - 0.523
-     - 0.497
+     - 0.526
+     - 0.500
    * - trim time (us)
      - 29.255 to 29.258 over both corners
      -
 
-Over the 48 trimmed runs the search ends on codes 21 to 43, the output common mode sits -25.3 to 31.2 mV from
-vcm at the strobes and -20.4 to 25.3 mV in the first frame, and vcm is 1.461 to 1.529 V at the first strobe.
-The bypassed runs give offsets of -0.906 to 0.852 mV before trim.
+Over the 48 trimmed runs the search ends on codes 24 to 39, never on a rail, the output common mode sits -16.1
+to 42.9 mV from vcm at the strobes and -13.0 to 30.6 mV in the first frame, and vcm is 1.473 to 1.545 V at the
+first strobe. The bypassed runs give offsets of -0.892 to 0.882 mV before trim.
 
-The gain error over 31 settle samples is -0.117 to 0.104 %, with a sigma of 0.068 to 0.075 % at each corner
-(mean -0.023 to -0.035 %). This spread is what the model will need for gain fixed-pattern noise. Settling
-stays at 0.0056 to 0.027 %, and the lowest NMOS cascode current in slew is 0.476 uA.
-
-One settle run failed: at ff_cold, sample 7, ngspice stopped with "timestep too small" at 24.947 us, as phi2
-falls, naming the supply node vdd. It is listed as open in signoff/pending.
+The gain error over the 32 settle samples is -0.119 to 0.103 %, with a sigma of 0.068 to 0.069 % at each
+corner (mean -0.023 to -0.035 %). The error model, which draws the gain from the capacitor units' spread
+alone, gives a sigma of 0.061 % (``doc/model.rst``), so its gain spread, and with it the frame's FPN at full
+scale, reads about a tenth low against these transistor runs. Settling stays at 0.0056 to 0.027 %, and the
+lowest NMOS cascode current in slew is 0.474 uA. Every settle sample ran. In the run of 2026-12-25, before the
+DAC's fingers were widened, the settle run at ff_cold, sample 7 had stopped with "timestep too small" at
+24.947 us as phi2 fell, naming the supply node vdd; the same sample ran this time.

@@ -226,3 +226,75 @@ such load. Mismatch is drawn once for the instance, over seven times the area, a
 perimeter grows by the square root of seven rather than seven, about 0.5 % less fringe. In the chain bench it sits on the rail tap of the neighbours' mean position, the fourth, so the
 column at the far end sees the same return drop as with seven taps. The settle, drift, crosstalk and start-up
 benches use the same form.
+
+Measures in a control block of the settle bench
+-----------------------------------------------
+
+The settle bench was to write its step with wrdata from a control block, with the transient started there.
+In batch mode ngspice then evaluated the deck's measures twice, and the second pass failed on every measure
+given by param, so the bench gave no figure. A par() measure also needs its pa_ nodes saved, which .save in
+the deck does not do for a transient started from a control block. The bench keeps its .tran line and prints
+the step as a .print table in its log, which the datasheet's plot script reads. ngspice splits that table into
+blocks of four columns, each with its own header, and the reader joins them on the point index.
+
+Trim logic bench in Icarus
+--------------------------
+
+Icarus 13 refused automatic variables inside an always block ("sorry: Overriding the default variable lifetime
+is not yet supported"), so the bench declares its variables at module level. A reset declared as
+``logic rst_n = 1'b0`` gave no falling edge at time zero, so the asynchronous reset never acted and every
+output stayed unknown until the first clock. The bench leaves rst_n unknown at time zero and then drives it
+low.
+
+Hold repair in the logic flow
+-----------------------------
+
+A clock uncertainty of 0.5 ns given without -setup or -hold applies to hold as well, and the flow put in about
+30 hold delay cells for a 100 ns clock. The constraint now gives 0.5 ns for setup and 0.05 ns for hold, with a
+hold margin of 0.1 ns in the flow, and three delay cells remain.
+
+Two releases of the cell Liberty
+--------------------------------
+
+The ORFS platform's copy of the sg13g2_stdcell Liberty is an older release than the kit's in libs.ref, and the
+two name their cell footprints differently, while the platform matches cells by footprint. The flow takes its
+typical, slow and fast Liberty from the kit alone, so that every corner comes from one release.
+
+Trim DAC step
+-------------
+
+The error model's run of the OTA and trim DAC at tt (``signoff sim signoff/novica.toml model --corner tt``)
+read a unit current of 6.7 nA, where the DAC's comments gave 9.2 nA, so a code moved the OTA's offset by
+0.34 mV and the six bits spanned 21.3 mV instead of the 0.5 mV steps over plus or minus 16 mV that the
+design asks for. The current of these narrow fingers does not follow their width: fingers of 0.75u gave
+9.2 nA and 0.47 mV, 1.39 times the current of 0.5u rather than 1.5, and 0.8u gives 9.8 nA, a step of
+0.495 mV and a range of 31.2 mV at tt.
+The 63 fingers of six-high stacks now put 3024 um2 of gate on vbp, which the gate load carries too, and the
+bias start-up at ss_cold with the 1 us supply ramp grew from 8.5 us to 11.1 us (bias_startup, at most 15 us).
+
+Flow under a parallel make
+--------------------------
+
+The flow passed when run alone, but in the full run of ``.ci/run`` it stopped at once with "No rule to make
+target .../2_1_floorplan.sdc". ``make test`` runs the configurations with ``make -j``, and the parent's job
+server reached the flow's own make through MAKEFLAGS, so the flow's steps ran in parallel and the floorplan
+asked for an SDC that synthesis had not yet written. ``flow/run_flow.sh`` now starts the flow's make without
+MAKEFLAGS, MFLAGS and MAKELEVEL, and a flow started from ``make -j 4 -O`` ran through.
+
+Layout runs that start together
+-------------------------------
+
+In a full run of ``.ci/run`` the planted fault of the capacitor array failed in its build, which signoff
+counts as no catch. Its ``make layout`` had started beside the OTA fault's, and the kit's PCell library stopped
+with "No such file or directory" for SVaricap_code.py. The library writes each module that it loads to one
+fixed name in TMPDIR and deletes it after loading, so two KLayout runs that start together can delete each
+other's module. Each drawing run now gets a TMPDIR of its own, and the kit's KLayout path is set for the
+drawing runs alone instead of for every tool that make starts.
+
+Layout rule script as a bench
+-----------------------------
+
+signoff first refused the LU.b and wide-line spacing script as a command bench, because the bench named no
+cell and its command never read the netlist. Given ``no_corners``, as the logic's benches are, the same
+command runs once as the bench rules of ``signoff/novica.toml`` and its figures are judged by the project's
+rows layout_lu_b and layout_wide_space.

@@ -4,7 +4,7 @@ Design review
 The channel's plan was reviewed before design work by working concrete cases through it at the worst corner.
 Each finding below has its failing case, its severity, the fix that was made, the test or run that covers it
 and where it stands. Findings R1 to R10 come from the first review of the plan, findings S1 to S5 from a second
-review, and T1 to T6 from a review of the channel before layout. A status of "open" means that the covering run has not yet shown the fix; such items are also
+review, T1 to T6 from a review of the channel before layout, and U1 from the error model's first runs. A status of "open" means that the covering run has not yet shown the fix; such items are also
 listed in signoff/pending.
 
 .. list-table::
@@ -225,4 +225,13 @@ listed in signoff/pending.
      - maintenance
      - benches/measures.py holds the one reader that the chain, crosstalk and noise post scripts import.
      - tests/test_chain_post.py, tests/test_noise_post.py, tests/test_xtalk_post.py
+     - Fixed.
+   * - U1
+     - The trim DAC's unit current was 6.7 nA at tt instead of the 9.2 nA its comments gave, so a code moved the
+       OTA's offset by 0.34 mV and six bits spanned 21.3 mV, against 0.5 mV steps over plus or minus 16 mV,
+       which covered 4.7 sigma of the OTA's modelled offset (2.27 mV at tt) instead of 7.
+     - major
+     - Unit fingers widened from 0.5u to 0.8u (9.8 nA, 0.495 mV, 31.2 mV at tt), and the gate load carries
+       the wider stacks on vbp.
+     - the model bench's trim_step_mv and trim_range_mv at every corner; the chain and bias_startup rows
      - Fixed.

@@ -33,57 +33,73 @@ capacitor to the rail of the devices it biases, because a gate voltage is only d
 
 ## Results
 
-The figures below come from the full run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run
-signoff/novica.toml`, SIGNOFF OPEN), over the four corners of the specification (tt at 3.3 V and 27 C; ss at
+The figures below come from a full run of `.ci/run` on a clean clone on 2026-12-26 (`signoff run
+signoff/novica.toml`, SIGNOFF PASS), over the four corners of the specification (tt at 3.3 V and 27 C; ss at
 3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and 8 mismatch samples where a row asks for them.
 Each figure is the worst over the row's corners and samples. "Extracted" means that the bench simulated the
 extracted netlists of the drawn OTA, CMFB and capacitor array, with every other block from its schematic;
-signoff prints these rows as met on the schematic.
+signoff prints these rows as met on the schematic. The datasheet, `doc/datasheet.rst`, gives the same table
+with the main curves.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed | -1 to 1 mV | -0.098 mV (all 32 from -0.098 to 0.024) | ff_cold, sample 5 | extracted |
-| offset_untrimmed_sigma | none (stretch) | 0.623 mV sigma | tt, 8 samples, search bypassed | extracted |
-| trim_time | at most 40 us | 29.26 us | ss_hot, sample 3 | extracted |
-| power | at most 60 uW | 47.0 uW | tt | extracted |
-| power_stretch | at most 25 uW (stretch) | 47.0 uW, missed | tt | extracted |
-| function_typical | at most 1 % | 0.050 % | tt | extracted |
-| function | at most 1 % | 0.074 % | ss_hot | extracted |
+| offset_trimmed | -1 to 1 mV | -0.145 mV (all 32 from -0.145 to -0.008) | ss_hot, sample 4 | extracted |
+| offset_untrimmed_sigma | none (stretch) | 0.627 mV sigma | tt, 8 samples, search bypassed | extracted |
+| trim_time | at most 40 us | 29.26 us | ss_cold, sample 8 | extracted |
+| power | at most 60 uW | 47.1 uW | tt | extracted |
+| power_stretch | at most 25 uW (stretch) | 47.1 uW, missed | tt | extracted |
+| function_typical | at most 1 % | 0.055 % | tt | extracted |
+| function | at most 1 % | 0.078 % | ss_hot | extracted |
+| model_agreement | at most 0.03 % | 0.0111 % (0.0049 to 0.0111) | ss_hot | model against extracted |
+| fpn_stretch | at most 0.3 mV (stretch) | 0.311 mV at full scale, missed (dark frame 0.033 to 0.043 mV) | ss_hot | model |
 | crosstalk | -0.2 to 0.2 mV | 0.021 mV | ff_cold | extracted |
-| settling | at most 0.1 % | 0.022 % | ss_hot | extracted |
-| gain_error | none (stretch) | -0.040 to -0.028 % | all corners | extracted |
+| settling | at most 0.1 % | 0.021 % | ss_hot | extracted |
+| gain_error | none (stretch) | -0.039 to -0.028 % | all corners | extracted |
 | phase_margin_differential | at least 60 deg | 90.4 deg | ff_cold | extracted |
 | phase_margin_common_mode | at least 50 deg | 88.2 deg | ff_cold | extracted |
-| noise | at most 300 uV | 158.1 uV | ff_cold at 85 C | extracted |
-| offset_drift (the project's row) | -1 to 1 mV | -0.162 mV | tt, pair offset -3.4 mV | extracted |
-| bias_startup (the project's row) | at most 15 us | 8.46 us (16 runs from 0 to 8.46) | ss_cold, 1 us ramp, iref first | schematic (bias cell and gate loads) |
+| noise | at most 300 uV | 159.2 uV | ff_cold at 85 C | extracted |
+| offset_drift (the project's row) | -1 to 1 mV | 0.234 mV | ss_hot, pair offset -3.4 mV | extracted |
+| bias_startup (the project's row) | at most 15 us | 11.09 us (16 runs from 0 to 11.09) | ss_cold, 1 us ramp, iref first | schematic (bias cell and gate loads) |
+| layout_lu_b (the project's row) | no violations | 0 (worst N+ area 14.3 um from a tie) | | drawn OTA, CMFB and array |
+| layout_wide_space (the project's row) | no violations | 0 | | drawn OTA, CMFB and array |
+| logic_bench | no failures | 0 failures | RTL | Icarus |
+| logic_reset | no unknown outputs | 0 | RTL | Icarus |
+| logic_routing | no violations | 0 | | routed logic, stock OpenROAD flow |
+| logic_setup_slow, logic_hold_slow | slack at least 0 ns | 78.01 ns, 0.346 ns | slow Liberty, 5 % derate | routed logic |
+| logic_setup_fast, logic_hold_fast | slack at least 0 ns | 78.86 ns, 0.119 ns | fast Liberty, 5 % derate | routed logic |
 | ota_dc_gain (signoff/novica_ota.toml) | at least 70 dB | 88.2 dB | ss_cold | extracted |
-| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.916 (8 values to 0.984) | ff_cold, outputs 50 mV low | extracted |
+| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.984 (8 values from 0.916) | ss_cold, outputs 50 mV high | extracted |
 | caparray_ratio (signoff/novica_caparray.toml) | 3.98 to 4.02 | 3.9991 | ff_cold | extracted |
-| logic_routing and the four slack rows | no violations, slack at least 0 | not measured | | the flow script is not written yet |
-| logic_bench, logic_reset | no failures, no unknown outputs | not measured | | the logic bench is not written yet |
-| model_agreement, fpn_stretch | at most 0.03 %, at most 0.3 mV | not measured | | the model is not built yet |
 
-In the 32 trimmed chain runs the search ends on codes 15 to 43, never on a rail, the output common mode sits
--19.0 to 22.3 mV from vcm at the strobes and -13.5 to 17.1 mV in the first frame, and vcm is 1.47 to 1.82 V
-at the first strobe (vdd/2 at each corner's supply). The three drawn blocks pass DRC and LVS, and their planted
-faults are caught: the CMFB's refresh capacitors returned to vcm move cmfb_cm_gain to -19.4 to 25.3, and the
-OTA's tracks drawn 0.4 um wide fail the kit's DRC. Corner crossings, mismatch beyond CI and the runs of the
-design review are recorded in `doc/corner_runs.rst` and `doc/design_review.rst`.
+In the 32 trimmed chain runs the search ends on codes 20 to 40, never on a rail, the output common mode sits
+-10.0 to 30.6 mV from vcm at the strobes and -6.5 to 23.7 mV in the first frame, and vcm is 1.48 to 1.83 V
+at the first strobe (vdd/2 at each corner's supply). The error model's trim step at the OTA input is 0.45 to
+0.58 mV over the corners (0.495 mV at tt) and its range 28.5 to 36.5 mV. The three drawn blocks pass DRC and
+LVS. Every planted fault is caught:
 
-The rows not measured, the missed stretch goal and the parts not built yet are listed in `signoff/pending`.
+| Fault | Slip | Caught by |
+|---|---|---|
+| cmfb_refresh_to_vcm | the CMFB's refresh capacitors returned to vcm instead of vbn, in schematic and layout | cmfb_cm_gain, -19.4 to 25.3 |
+| ota_wide_tracks | the OTA's tracks drawn 0.4 um wide on a 0.6 um pitch | the kit's DRC (M2.b, M3.b) |
+| caparray_cs_on_outp | one letter of the capacitor array's plan mistyped, so a Cs unit is wired to outp, in schematic and layout | caparray_ratio, 1.4996 |
+| trim_keeps_bit | the trim logic keeps the last bit when the comparator says to clear it | logic_bench, 1578 failures |
+
+Corner crossings, mismatch beyond CI and the runs of the design review are recorded in
+`doc/corner_runs.rst` and `doc/design_review.rst`. The missed stretch goals and the open aims are listed in
+`signoff/pending`.
 
 ## Setting up
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim code model and Icarus Verilog's
 `ivlng` bridge, Icarus Verilog, KLayout, Python 3 with numpy, scipy, pytest and the klayout module, and
-`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure
+`signoff`, the project's sign-off command, and for `make datasheet` matplotlib. The trim logic's flow uses
+the OpenROAD-flow-scripts in `$FLOW_HOME` with OpenROAD and Yosys. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure
 is on the pending list in `signoff/pending`.
 
 ```
 make sim     # the chain bench at the typical corner, through signoff sim
 make layout  # the drawn blocks into build/gds
-make test    # the Python tests, the layout rules, then signoff run on every configuration in signoff/
+make test    # the Python tests, then signoff run on every configuration in signoff/
 ```
 
 `make sim CORNER=ss_hot` runs the chain bench at another corner. `make test` prints `signoff/pending` at the end
@@ -145,7 +161,7 @@ estimated wire loads in their schematics.
 | novica_caparray | Cs of 4 units and Cf of 1 unit a side, unit 0.25 pF cap_cmim (drawn) |
 | novica_tgate | hv transmission gate with its own complement inverter |
 | novica_phase | hv switch-control logic and the run flip-flop clocked by phi1 |
-| novica_trimdac | 6-bit binary current steering into the folding nodes, units of six stacked 0.5u/10u devices on vbp |
+| novica_trimdac | 6-bit binary current steering into the folding nodes, units of six stacked 0.8u/10u devices on vbp, 0.5 mV a code at the OTA input at tt |
 | novica_comparator | double-tail clocked comparator with a hold latch and an output stage on vddd |
 | novica_lsup | 1.2 V to 3.3 V cross-coupled level shifter |
 | novica_gateload | the devices of one column on the shared lines, at their operating point, with the eq current and CMFB refresh; its parameter columns makes one instance stand for that many identical neighbours |
@@ -165,7 +181,8 @@ LVS, extraction and one row on the block alone. `layout/plot.py` draws the pictu
 | novica_caparray | 110.2 um x 64.7 um | rows `P P p P P` and `N N n N N` (Cs of each side around its own Cf) inside a ring of dummy units on vss | caparray_ratio 3.98 to 4.02 | 178.0 fF |
 
 Every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and no space beside a wide
-line is below the kit's wide-metal spacing, by `layout/rules.py` (`make rules`, run by `make test`). The
+line is below the kit's wide-metal spacing, by `layout/rules.py`, which runs as the bench rules of
+`signoff/novica.toml` with the project's rows layout_lu_b and layout_wide_space (`make rules` runs it alone). The
 worst N+ area is 14.3 um from a tie, in the OTA.
 
 ![novica_ota](doc/novica_ota.png)
@@ -192,6 +209,9 @@ the models, corners and mismatch samples.
 | ota_gain | the OTA alone with its bias cell, DC paths open above 0.1 Hz (signoff/novica_ota.toml) | dc_gain_db, out_cm_error_mv |
 | cmfb_cm | the CMFB alone, outputs 50 mV above or below vcm for 60 lines (signoff/novica_cmfb.toml) | cm_gain |
 | caparray_ratio | the capacitor array alone, .ac at 100 kHz (signoff/novica_caparray.toml) | ratio, cs_p_ff, cf_p_ff, cs_n_ff, cf_n_ff |
+| model | command bench `model/novica_model.py`: the bias cell, the OTA with the DAC and array, the loop in both phases and two columns, then the error model and a frame of 512 columns; the settle bench's own step as the transistors' answer | agree_pct, fpn_mv, fpn_dark_mv, noise_uv and the model's parameters |
+| logic | command bench `benches/logic.sh`: the trim logic's testbenches in Icarus (see Trim logic) | failures, unknown_outputs |
+| flow | command bench `flow/run_flow.sh`: the trim logic through the stock OpenROAD flow and its timing at two corners | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
 
 The offset is the settled differential output of a frame with equal reset and signal levels, divided by 4,
 and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
@@ -226,15 +246,39 @@ Review runs kept out of CI, each through `signoff sim` into its own folder under
 | `make review` | all of the above |
 | `make crossings` | settle and stability, and chain with `--samples 0`, at ss_cold and at the crossings of `sweeps/crossings.toml` |
 | `make mismatch` | chain at ss_hot and ss_cold with 24 samples of seed 2, and settle with 8 samples at every corner (`sweeps/mismatch.toml`) |
+| `make model-sweeps` | the error model at tt with its long runs: a frame map of 256 rows, FPN against the trim's bits and noise against temperature, into `build/model-sweeps/` (`doc/model.rst`) |
+| `make logic`, `make flow` | the trim logic's testbenches and its flow run alone, into `build/logic` and `build/flow` |
+| `make datasheet` | the datasheet's plots from a full run's folders (`DATASHEET_RUN`, default `build/signoff/novica`), labelled with `DATASHEET_LABEL` |
+
+## Trim logic
+
+`rtl/novica_trim.sv` is checked on its own in Icarus by two testbenches in `benches/`, which
+`benches/logic.sh` compiles and runs (`make logic`, and the bench `logic` of `signoff/novica.toml`).
+
+| Testbench | What it checks | Figure |
+|---|---|---|
+| novica_trim_tb.sv | searches against a model of the column (comp is high when the input offset plus 0.5 mV a code above 32 is positive), offsets across the range, at both ends and beyond them, bypass, rst_n asserted in mid-search and released again; every output at every clock against the sequence (wait of 150 clocks, bit cycles of 3 eq, 15 integrate and 2 strobe clocks, done at clock 273), each bit's decision against a reference search, and the final code within one step of the ideal | failures |
+| novica_trim_reset_tb.sv | every output bit after reset is asserted with unknown inputs, and through the sequence | unknown_outputs |
+
+`flow/run_flow.sh` takes the logic through the stock OpenROAD-flow-scripts in `$FLOW_HOME` for the platform
+ihp-sg13g2 (`make flow`, and the bench `flow`). It runs synthesis (the slang front end), floorplan with the
+tracks of `flow/make_tracks.tcl`, tap cells, power grid, placement, clock tree with timing repair, global and
+detailed routing, fill cells without decap cells and the final GDS merge, at a 10 MHz clock with the kit's
+slow and fast Liberty as the flow's corners. It then times `6_final.odb` in OpenROAD one corner at a time, with
+extracted wires, a propagated clock and a 5 % derate (`flow/report_corner.tcl`), and `flow/flow_report.py`
+prints the route violations and the worst setup and hold slack at each corner. Everything lands in the run
+folder (`build/flow` for `make flow`): the flow's reports in `reports/ihp-sg13g2/novica_trim/base/` (synthesis,
+floorplan, placement, clock tree, routing and `5_route_drc.rpt`), its logs in `logs/`, the final database,
+netlist and GDS in `results/`, and `orfs.log`, `timing_slow.log` and `timing_fast.log` at the top. The routed
+logic has 132 cells after synthesis, 24 of them flip-flops, and the flow takes about 70 s on two cores.
 
 ## Open items
 
 Every row of the specification that is not met, and every part not yet built, is listed in `signoff/pending`,
-which `make test` prints. Not built yet are the error model, the logic's bench and flow, the planted faults of
-the model and of the logic, and the datasheet. The crosstalk bench does not yet carry the group's rails,
-because ngspice stops at the fall of trim_en with them in place (design notes), and signoff will not run the
-layout rule script as a bench, so `make rules` runs it instead. The stretch goal for power is missed, and
-`.ci/run` took 25.2 and 31.0 minutes on 8 cores in two runs of the same checks, against an aim of 30, most
-of it in the 44 chain runs. The
-design review is kept in `doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`,
-and the runs outside CI in `doc/corner_runs.rst`.
+which `make test` prints. Both stretch goals are missed: the power, and the model's column FPN at full scale,
+which the capacitors' gain spread sets. The crosstalk bench does not yet carry the group's rails, because
+ngspice stops at the fall of trim_en with them in place (design notes). `.ci/run` took 32.1, 39.6 and
+33.9 minutes on 8 cores in three full runs on 2026-12-26, against an aim of 30, about three quarters of it in the
+44 chain runs. The design review is kept in
+`doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`, the runs outside CI in
+`doc/corner_runs.rst`, and the error model in `doc/model.rst`.
