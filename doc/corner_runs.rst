@@ -28,54 +28,58 @@ level shifters, the trim DAC and the logic.
      - Power (uW)
    * - ss_cold
      - ss, 3.0 V, 0 C, wcs
-     - 0.0074
-     - -0.044
-     - 91.7
-     - 88.2
-     - 0.062
-     - -0.040
+     - 0.0081
+     - -0.028
+     - 91.1
+     - 88.4
+     - 0.050
+     - -0.057
      - 29.26
      - 31
-     - 41.7
+     - 41.4
    * - ff_hot_low
      - ff, 3.0 V, 85 C, bcs
-     - 0.0117
-     - -0.058
-     - 90.6
-     - 88.0
-     - 0.079
-     - -0.045
+     - 0.0126
+     - -0.035
+     - 90.0
+     - 88.2
+     - 0.063
+     - -0.068
      - 29.26
      - 31
-     - 42.9
+     - 42.7
    * - ss_bcs_hot
      - ss, 3.0 V, 85 C, bcs
-     - 0.0113
-     - -0.060
-     - 90.5
-     - 88.0
-     - 0.083
-     - -0.047
+     - 0.0124
+     - -0.036
+     - 89.9
+     - 88.2
+     - 0.066
+     - -0.070
      - 29.26
      - 31
-     - 42.2
+     - 41.9
    * - ff_wcs_cold
      - ff, 3.6 V, 0 C, wcs
-     - 0.0071
-     - -0.054
-     - 91.8
-     - 88.1
-     - 0.070
-     - -0.038
+     - 0.0076
+     - -0.040
+     - 91.2
+     - 88.4
+     - 0.063
+     - -0.060
      - 29.26
      - 31
-     - 53.3
+     - 52.8
 
-These figures come from the schematic (the run was made before the blocks were drawn, with the OTA and CMFB
-netlists already free of their estimated wire loads, and before the trim DAC's unit fingers were widened), in ``signoff sim sweeps/crossings.toml settle stability``
-and ``signoff sim sweeps/crossings.toml chain --samples 0`` at the four corners. Every row holds at every
-crossing, so no block needed a repair and no crossing was added as a row. The output common mode sits 8.6 to
-18.1 mV from vcm at the step of the settle bench, and 4.7 to 6.7 mV in the chain's first frame.
+These figures come from ``make crossings`` of 2026-12-26 (``signoff sim sweeps/crossings.toml settle
+stability`` and ``signoff sim sweeps/crossings.toml chain --samples 0`` at the four corners, 471 s for the
+target), which simulated the extracted OTA, CMFB and capacitor array with every other block from its
+schematic, with the trim DAC's unit fingers at 0.8 um and the chain's clock as a sine (design notes, Logic
+clock of the chain bench). Every row holds at every crossing, so no block needed a repair and no crossing was
+added as a row. The output common mode sits 16.9 to 25.7 mV from vcm at the step of the settle bench, and 4.5
+to 6.6 mV in the chain's first frame. An earlier run of the same target on the schematic, before the blocks
+were drawn and the DAC widened, also met every row, with settling of 0.0071 to 0.0117 %, function errors of
+0.062 to 0.083 % and offsets of -0.047 to -0.038 mV.
 
 Start-up of the bias cell
 -------------------------

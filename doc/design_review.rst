@@ -177,9 +177,10 @@ listed in signoff/pending.
        and 3.0 V (ff_hot_low), ss with res and cap bcs at 85 C and 3.0 V (ss_bcs_hot), and ff with res and
        cap wcs at 0 C and 3.6 V (ff_wcs_cold).
      - ``make crossings`` (sweeps/crossings.toml)
-     - Met on the schematic. Settling 0.007 to 0.012 %, differential margin 90.5 to 91.8 deg, common-mode
-       margin 88.0 to 88.2 deg, function error 0.062 to 0.083 %, offset -0.047 to -0.038 mV, trim done at
-       29.26 us, power 41.7 to 53.3 uW. Figures and runs are in doc/corner_runs.rst.
+     - Met with the extracted OTA, CMFB and capacitor array (make crossings of 2026-12-26). Settling 0.008
+       to 0.013 %, differential margin 89.9 to 91.2 deg, common-mode margin 88.2 to 88.4 deg, function error
+       0.050 to 0.066 %, offset -0.070 to -0.057 mV, trim done at 29.26 us, power 41.4 to 52.8 uW. An earlier
+       run on the schematic also met every row. Figures and runs are in doc/corner_runs.rst.
    * - T2
      - The bias cell's start-up path and self-biased vcm buffer were shown only inside the chain runs, with
        one supply ramp and iref arriving with the supply.
