@@ -41,7 +41,8 @@ Rshare share_s share 500
 
 Xdut vdd 0 outp outn vctl vcm vbn refresh share eq novica_cmfb
 
-.tran 5n {t_end}
+* steps of up to 20 ns, as in the settle bench: at tt the transfer moved by 0.0004 against 5 ns in half the time
+.tran 5n {t_end} 0 20n
 .save v(outp) v(outn) v(vcm) v(vbn) v(vctl)
 
 * transfer at the end of the last share

@@ -323,3 +323,15 @@ from 0.0551 % to 0.0536 %. A maximum step of 20 ns cut the time points to 15786 
 shim stopped before, so the step stays at 5 ns. A transient tolerance factor of 3 instead of the 1 that
 ngspice sets for XSPICE devices gave the same saving as the 20 ns step, and a factor of 7 stopped with
 "timestep too small" in the supply ramp.
+
+Steps of the CMFB and crosstalk benches
+---------------------------------------
+
+The CMFB bench runs 60 lines, 320 us, with a largest step of 5 ns, and its 8 runs and the 8 of its planted
+fault took about a tenth of the CPU time of a full run. With steps of up to 20 ns, as the settle bench uses,
+the transfer at tt read 0.95716 and 0.93257 for outputs 50 mV above and below vcm against 0.95731 and 0.93295,
+and a run took 58 s instead of 116 s (``signoff sim signoff/novica_cmfb.toml cmfb_cm --corner tt``,
+2026-12-26); the bench now uses 20 ns. The same change in the crosstalk bench halved its time but moved its
+figure at tt from 0.0150 to 0.0078 mV, which shows that a shift of some 10 uV is close to what the solver
+resolves at a relative tolerance of 1e-4 on a 1 V output; the crosstalk bench keeps 5 ns, and its figure is
+read as a bound well under the limit of 0.2 mV rather than as a measured coupling.
