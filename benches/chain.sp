@@ -9,7 +9,7 @@ NOVICA chain: bias cell, one column, seven gate loads and the trim logic
 * a bypassed search ends with the wait, so its frames come two lines earlier
 .param release_delay=0 frame_delay=0
 .param t0={iref_delay} tf={iref_delay+frame_delay-10u*trim_bypass} t_rst={iref_delay+2u+release_delay} t_end={tf+50u}
-.param iref_value=1u vrst=1.75 fs=0.5
+.param iref_value=1u vrst=1.75 fs=0.5 clock_cycles={(iref_delay+release_delay+31u)/100n}
 .param vrst_p={vrst} vrst_n={vrst} third_sign=1
 
 * supplies ramp from zero in 1 us
@@ -82,14 +82,14 @@ Xadc_p outp 0 cap_cmim w=25.7u l=25.7u
 Xadc_n outn 0 cap_cmim w=25.7u l=25.7u
 
 * trim logic inputs
-* The 10 MHz clock is a sine through the input bridge: a sine sets no breakpoints, so its edges do not hold
-* the analog solver to small steps, and each edge reaches the logic at most one step of 5 ns late. It rises
-* through mid-supply at 52.5 ns and every 100 ns after, where a 1.2 V pulse with 5 ns edges would.
-Vclk clk 0 sin({0.5*vddd} {0.5*vddd} 10meg 27.5n 0 -90)
+* the clock stops 1 us after the latest end of the search, since the logic only holds its outputs then
+Vclk clk_s 0 pulse(0 {vddd} 50n 5n 5n 45n 100n {clock_cycles})
 Vrst rstn_s 0 pwl(0 0 {t_rst} 0 {t_rst+10n} {vddd})
 Vbyp byp_s 0 pwl(0 0 1u {vddd*trim_bypass})
+Rclk clk_s clk 1k
 Rrstn rstn_s rst_n 1k
 Rbyp byp_s bypass 1k
+Cclk clk 0 5f
 Crstn rst_n 0 5f
 Cbyp bypass 0 5f
 
@@ -114,7 +114,7 @@ Xbuf_c5 c5 l_c5 vddd_logic 0 sg13g2_buf_1
 Xbuf_done done l_done vddd_logic 0 sg13g2_buf_1
 Cdone done 0 5f
 
-.tran 5n {t_end} 0 5n
+.tran 5n {t_end}
 .save v(outp) v(outn) v(vcm) v(vbp) v(vbpc) v(vbn) v(vbnc) v(strobe) v(done) v(vinp) v(vinn)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vi_col) i(vi_bias) i(vi_ref) i(vi_cold)
 

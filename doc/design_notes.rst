@@ -46,8 +46,8 @@ reach, and each rejection forced a new ordering. Half of the remaining time went
 which repeated every finger of the OTA (43 devices each). The pivot tolerance was set to 1e-20 in the
 configuration's options, and each gate load now merges parallel fingers into one device of the same total
 width and keeps only what loads the shared lines (17 devices). The chain run at ss_cold now takes 5.0 minutes.
-The logic clock was stopped 1 us after the latest end of the search, because every clock event forced the
-analog solver to a new time point; the clock is now a sine (Logic clock of the chain bench).
+The logic clock is stopped 1 us after the latest end of the search, because every clock event forces the
+analog solver to a new time point (see also Logic clock of the chain bench).
 
 Trim code bit order
 -------------------
@@ -303,26 +303,29 @@ Logic clock of the chain bench
 ------------------------------
 
 A chain run took 484 s alone at tt (``signoff sim signoff/novica.toml chain --corner tt --samples 0``, one
-run, 2026-12-26), and the 44 chain runs held CI over its 30-minute aim. An operation count of the first
-10 us showed 7751 time points, about 77 for each period of the logic clock: the clock was a pulse source with
-5 ns edges, and each of its four corners a period is a breakpoint after which ngspice cuts the step to a tenth
-of the edge and lets it grow again. Two clocks without analog breakpoints were tried. A d_osc digital
-oscillator queues its edges ahead of the analog solver, which handles them before the step that they fall in;
-when that step was rejected and redone shorter, the Icarus shim of d_cosim saw time go back ("time reversal
-(2.295e-05->2.294913404e-05) in Icarus Shim VPI", at tt) and signoff failed the run, although its figures
-matched. The clock is now a sine between 0 and vddd through the same input bridge, which crosses mid-supply at
-52.5 ns and every 100 ns after, as the pulse did. A sine sets no breakpoints, and the bridge posts each edge
-1 ns after the time point that finds the crossing, as it did for the pulse, the arrangement under which the
-shim had run without a stop in every chain run before. The maximum step is now given in the ``.tran`` line as 5 ns, the
-most that an edge can arrive late. The clock runs to the end of the run, where the pulse stopped 1 us after
-the latest end of the search; the logic holds its outputs either way. The same run took 334 s at tt, 372 s
-at ss_cold and 210 s with the search bypassed, with 22551 time points in all at tt; the search ended on the
-same code, done came 1.2 ns later, the zero frames moved by 0.01 uV at the output and the function error
-from 0.0551 % to 0.0536 %. A maximum step of 20 ns cut the time points to 15786 and the time by a further
-19 % in one run, but a longer step lets an edge arrive up to 20 ns late and was the setting under which the
-shim stopped before, so the step stays at 5 ns. A transient tolerance factor of 3 instead of the 1 that
-ngspice sets for XSPICE devices gave the same saving as the 20 ns step, and a factor of 7 stopped with
-"timestep too small" in the supply ramp.
+run, 2026-12-26), and the 44 chain runs hold CI over its 30-minute aim. An operation count of the first 10 us
+showed 7751 time points, about 77 for each period of the logic clock: the clock is a pulse source with 5 ns
+edges, and each of its four corners a period is a breakpoint after which ngspice cuts the step to a tenth of
+the edge and lets it grow again. Two clocks without analog breakpoints were tried, and both were dropped
+because the Icarus shim of d_cosim cannot go back in time.
+
+- A d_osc digital oscillator queues its edges ahead of the analog solver, which handles them before the step
+  that they fall in. When that step was rejected and redone shorter, the shim saw time go back ("time
+  reversal (2.295e-05->2.294913404e-05) in Icarus Shim VPI", at tt) and signoff failed the run, although its
+  figures matched.
+- A sine between 0 and vddd through the same input bridge, crossing mid-supply at 52.5 ns and every 100 ns
+  after, sets no breakpoints. The run took 334 s at tt, 372 s at ss_cold and 210 s with the search bypassed,
+  with the same code, done 1.2 ns later, the zero frames within 0.01 uV and the function error at 0.0536 %
+  against 0.0551 %, and ``make crossings`` ran with it at four corners. In the next full run the chain run at
+  tt, sample 8, stopped with "time reversal (2.4955069e-05->2.495506727e-05)", 2.5 ns after a clock crossing
+  that fell 2.5 ns after the end of phi2's fall, where the solver takes its smallest steps.
+
+With the pulse, each crossing falls inside an edge whose steps are already cut by its breakpoints, and the
+shim has not stopped in any chain run of a full run or of ``make mismatch``, so the chain bench keeps the
+pulse clock and its stop after the search. In the sine's one run at tt, a maximum step of 20 ns cut the time
+points from 22551 to 15786 and the time by a further 19 %, and a transient tolerance factor of 3 instead of
+the 1 that ngspice sets for XSPICE devices saved as much; a factor of 7 stopped with "timestep too small" in
+the supply ramp. The chain's run time stays open in signoff/pending.
 
 Steps of the CMFB and crosstalk benches
 ---------------------------------------
