@@ -202,8 +202,9 @@ Performance
 -----------
 
 Every figure below is the worst over the row's corners and mismatch samples in a full run of ``.ci/run``
-on a clean clone on 2026-12-26 (``signoff run signoff/novica.toml``, SIGNOFF PASS, 8 mismatch samples of
-seed 1 where a row asks for them). The corners are tt
+on a clean clone of 2026-12-26 at 07:35 UTC (``signoff run signoff/novica.toml``, SIGNOFF PASS, the
+same figures as the two green full runs earlier that day but cmfb_cm_gain, whose bench now takes steps of up
+to 20 ns, 8 mismatch samples of seed 1 where a row asks for them). The corners are tt
 (3.3 V, 27 C), ss at 3.0 V and 85 C, ss at 3.0 V and 0 C, and ff at 3.6 V and 0 C, with vddd at 1.2 V,
 1.08 V, 1.08 V and 1.32 V. "Extracted" means the drawn OTA, CMFB and capacitor array from their extracted
 netlists with the other blocks from their schematics. The noise is an estimate from .noise plus sampled
@@ -305,7 +306,7 @@ kT/C, because ngspice has no periodic noise analysis.
      - extracted
    * - CMFB common-mode transfer (cmfb_cm_gain)
      - 0.85 to 1.05
-     - 0.916 to 0.984
+     - 0.917 to 0.986
      - ss_cold
      - extracted
    * - Capacitor ratio Cs/Cf (caparray_ratio)
@@ -356,26 +357,30 @@ Curves
 
    Settling of the 0.5 V differential step at tt (settle bench, extracted OTA, CMFB and array). Left: the
    output and four times the input step. Right: the error against the final value, 0.0085 % at the ADC
-   sample 3 us after the step. From the full run of ``.ci/run`` of 2026-12-26.
+   sample 3 us after the step. From the full run of ``.ci/run`` of 2026-12-26
+   at 07:35 UTC.
 
 .. figure:: datasheet_offset.png
 
    Input offset of the whole channel before trim (search bypassed, tt) and after its own power-up trim at
    each corner, over the 8 mismatch samples of each (chain bench, extracted OTA, CMFB and array, with the
-   trim logic in d_cosim). From the full run of ``.ci/run`` of 2026-12-26.
+   trim logic in d_cosim). From the full run of ``.ci/run`` of 2026-12-26
+   at 07:35 UTC.
 
 .. figure:: datasheet_noise.png
 
    Noise at ff_cold and 85 C (noise bench, extracted OTA, CMFB and array). Left: the input-referred density of
    the amplify phase (output over 4) and of the differential voltage frozen across the two Cs in reset.
    Right: their rms from f0 = 1/(2 pi 3.1 us) upward. The bench's estimate adds the OTA's noise below f0 to
-   give 159.2 uV. From the full run of ``.ci/run`` of 2026-12-26.
+   give 159.2 uV. From the full run of ``.ci/run`` of 2026-12-26
+   at 07:35 UTC.
 
 .. figure:: datasheet_fpn.png
 
    The error model's frame at tt: each column's input-referred error 3 us after a step to zero input (dark)
    and to full scale, over 512 columns in 64 groups, with the group means. The full-scale spread comes from
-   the capacitor units' gain spread. From the model in the full run of ``.ci/run`` of 2026-12-26.
+   the capacitor units' gain spread. From the model in the full run of ``.ci/run``
+   of 2026-12-26 at 07:35 UTC.
 
 Layout
 ------

@@ -331,7 +331,7 @@ Steps of the CMFB and crosstalk benches
 ---------------------------------------
 
 The CMFB bench runs 60 lines, 320 us, with a largest step of 5 ns, and its 8 runs and the 8 of its planted
-fault took about a tenth of the CPU time of a full run. With steps of up to 20 ns, as the settle bench uses,
+fault took about 20 CPU minutes of a full run. With steps of up to 20 ns, as the settle bench uses,
 the transfer at tt read 0.95716 and 0.93257 for outputs 50 mV above and below vcm against 0.95731 and 0.93295,
 and a run took 58 s instead of 116 s (``signoff sim signoff/novica_cmfb.toml cmfb_cm --corner tt``,
 2026-12-26); the bench now uses 20 ns. The same change in the crosstalk bench halved its time but moved its

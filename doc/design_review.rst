@@ -100,8 +100,10 @@ listed in signoff/pending.
      - The locked rows list the longest benches first, the chain run is cut to one zero frame and two
        full-scale frames plus a second zero frame, and bypassed runs skip the search.
      - one whole CI run, timed from report.json
-     - Open on run time. A chain run takes 215 s alone at ss_cold, above the 2-minute aim. In the full run, with
-       review runs sharing the 8 cores, the spec check took 2451 s and a chain run 267 to 533 s.
+     - Open on run time. A chain run took 484 s alone at tt, above the 2-minute aim, and 398 to 681 s with
+       eight sharing the cores in the full run of 2026-12-26 at 07:35 UTC, whose spec check took 3566 s
+       (signoff/pending: chain_run_time, ci_time). A logic clock without analog breakpoints was tried and
+       dropped (design notes, Logic clock of the chain bench).
    * - R9
      - The settling and trim budgets were typical figures. At ss_hot the time constant is 0.30 us and the
        trim's integration gain is lower than budgeted.
@@ -219,7 +221,10 @@ listed in signoff/pending.
      - Open. ``.ci/run`` on a clean clone took 31.0 minutes with an empty HOME (spec check 1828 s, 239 CPU
        minutes) and 25.2 minutes in a later run of the same checks (1480 s, 193 CPU minutes), down from 39,
        with the drift runs at 1.7 to 1.8 minutes and one gate load instance standing for the neighbours
-       (design notes). The 44 chain runs take most of it, so the margin to 30 minutes is thin.
+       (design notes). With the error model, the logic's bench and flow and the layout rules added, three
+       full runs early on 2026-12-26 took 32.1, 39.6 and 33.9 minutes, and the run of 07:35 UTC that day,
+       on another machine, 60.8 minutes, 394 of its some 455 run-minutes in the 44 chain runs. The CMFB
+       bench now takes steps of up to 20 ns, which halves its runs (design notes).
    * - T6
      - The noise post script kept its own copy of the chain post script's log reader, so a fix to one would
        miss the other.

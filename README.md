@@ -33,8 +33,9 @@ capacitor to the rail of the devices it biases, because a gate voltage is only d
 
 ## Results
 
-The figures below come from a full run of `.ci/run` on a clean clone on 2026-12-26 (`signoff run
-signoff/novica.toml`, SIGNOFF PASS), over the four corners of the specification (tt at 3.3 V and 27 C; ss at
+The figures below come from the full run of `.ci/run` on a clean clone of 2026-12-26 at 07:35 UTC (`signoff run
+signoff/novica.toml`, SIGNOFF PASS, every figure the same as in the two green full runs earlier that day but cmfb_cm_gain, whose bench
+now takes steps of up to 20 ns), over the four corners of the specification (tt at 3.3 V and 27 C; ss at
 3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and 8 mismatch samples where a row asks for them.
 Each figure is the worst over the row's corners and samples. "Extracted" means that the bench simulated the
 extracted netlists of the drawn OTA, CMFB and capacitor array, with every other block from its schematic;
@@ -68,7 +69,7 @@ with the main curves.
 | logic_setup_slow, logic_hold_slow | slack at least 0 ns | 78.01 ns, 0.346 ns | slow Liberty, 5 % derate | routed logic |
 | logic_setup_fast, logic_hold_fast | slack at least 0 ns | 78.86 ns, 0.119 ns | fast Liberty, 5 % derate | routed logic |
 | ota_dc_gain (signoff/novica_ota.toml) | at least 70 dB | 88.2 dB | ss_cold | extracted |
-| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.984 (8 values from 0.916) | ss_cold, outputs 50 mV high | extracted |
+| cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.986 (8 values from 0.917) | ss_cold, outputs 50 mV high | extracted |
 | caparray_ratio (signoff/novica_caparray.toml) | 3.98 to 4.02 | 3.9991 | ff_cold | extracted |
 
 In the 32 trimmed chain runs the search ends on codes 20 to 40, never on a rail, the output common mode sits
@@ -79,7 +80,7 @@ LVS. Every planted fault is caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| cmfb_refresh_to_vcm | the CMFB's refresh capacitors returned to vcm instead of vbn, in schematic and layout | cmfb_cm_gain, -19.4 to 25.3 |
+| cmfb_refresh_to_vcm | the CMFB's refresh capacitors returned to vcm instead of vbn, in schematic and layout | cmfb_cm_gain, -19.4 to 25.4 |
 | ota_wide_tracks | the OTA's tracks drawn 0.4 um wide on a 0.6 um pitch | the kit's DRC (M2.b, M3.b) |
 | caparray_cs_on_outp | one letter of the capacitor array's plan mistyped, so a Cs unit is wired to outp, in schematic and layout | caparray_ratio, 1.4996 |
 | trim_keeps_bit | the trim logic keeps the last bit when the comparator says to clear it | logic_bench, 1578 failures |
@@ -278,7 +279,8 @@ Every row of the specification that is not met, and every part not yet built, is
 which `make test` prints. Both stretch goals are missed: the power, and the model's column FPN at full scale,
 which the capacitors' gain spread sets. The crosstalk bench does not yet carry the group's rails, because
 ngspice stops at the fall of trim_en with them in place (design notes). `.ci/run` took 32.1, 39.6 and
-33.9 minutes on 8 cores in three full runs on 2026-12-26, against an aim of 30, about three quarters of it in the
-44 chain runs. The design review is kept in
+33.9 minutes on 8 cores in three full runs early on 2026-12-26, and 60.8 minutes for the same simulations on
+the machine of the run of 07:35 UTC, against an aim of 30; the 44 chain runs take most of it (design notes,
+Logic clock of the chain bench). The design review is kept in
 `doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`, the runs outside CI in
 `doc/corner_runs.rst`, and the error model in `doc/model.rst`.
