@@ -76,7 +76,7 @@ stability`` and ``signoff sim sweeps/crossings.toml chain --samples 0`` at the f
 target), which simulated the extracted OTA, CMFB and capacitor array with every other block from its
 schematic, with the trim DAC's unit fingers at 0.8 um. Its chain runs had the logic clock as a sine, which
 the chain bench has since dropped for its pulse again (design notes, Logic clock of the chain bench); at tt
-the two clocks gave the same code and zero frames within 0.01 uV. Every row holds at every crossing, so no block needed a repair and no crossing was
+the two clocks gave the same code and zero frames within 0.02 uV at the output. Every row holds at every crossing, so no block needed a repair and no crossing was
 added as a row. The output common mode sits 16.9 to 25.7 mV from vcm at the step of the settle bench, and 4.5
 to 6.6 mV in the chain's first frame. An earlier run of the same target on the schematic, before the blocks
 were drawn and the DAC widened, also met every row, with settling of 0.0071 to 0.0117 %, function errors of

@@ -45,11 +45,11 @@ Column (novica_column):
      - Function
    * - vinp
      - input
-     - 0.5 V to 2.5 V
+     - 1.25 V to 2.5 V
      - column line from the pixel
    * - vinn
      - input
-     - 0.5 V to 2.5 V
+     - 1.25 V to 2.5 V
      - reference line
    * - outp, outn
      - output
@@ -79,6 +79,10 @@ Column (novica_column):
      - supply
      - 3.3 V, 1.2 V, 0 V
      -
+
+The line levels are the range that the benches drive: the chain and settle benches hold both lines at
+1.75 V and step the pixel line 0.5 V either way, and the review runs of ``make review`` put the lines at
+2.5 V and 1.5 V. Lines outside 1.25 V to 2.5 V have not been simulated.
 
 Bias cell (novica_bias), one per eight columns:
 

@@ -302,9 +302,9 @@ rows layout_lu_b and layout_wide_space.
 Logic clock of the chain bench
 ------------------------------
 
-A chain run took 484 s alone at tt (``signoff sim signoff/novica.toml chain --corner tt --samples 0``, one
-run, 2026-12-26), and the 44 chain runs hold CI over its 30-minute aim. An operation count of the first 10 us
-showed 7751 time points, about 77 for each period of the logic clock: the clock is a pulse source with 5 ns
+A chain run took 484 s at tt (``signoff sim signoff/novica.toml chain --corner tt --samples 0``, one run
+with one other beside it on the 8 cores, 2026-12-26), and the 44 chain runs hold CI over its 30-minute aim.
+An operation count of the first 10 us showed 7751 time points, about 77 for each period of the logic clock: the clock is a pulse source with 5 ns
 edges, and each of its four corners a period is a breakpoint after which ngspice cuts the step to a tenth of
 the edge and lets it grow again. Two clocks without analog breakpoints were tried, and both were dropped
 because the Icarus shim of d_cosim cannot go back in time.
@@ -314,18 +314,18 @@ because the Icarus shim of d_cosim cannot go back in time.
   reversal (2.295e-05->2.294913404e-05) in Icarus Shim VPI", at tt) and signoff failed the run, although its
   figures matched.
 - A sine between 0 and vddd through the same input bridge, crossing mid-supply at 52.5 ns and every 100 ns
-  after, sets no breakpoints. The run took 334 s at tt, 372 s at ss_cold and 210 s with the search bypassed,
-  with the same code, done 1.2 ns later, the zero frames within 0.01 uV and the function error at 0.0536 %
-  against 0.0551 %, and ``make crossings`` ran with it at four corners. In the next full run the chain run at
-  tt, sample 8, stopped with "time reversal (2.4955069e-05->2.495506727e-05)", 2.5 ns after a clock crossing
+  after, sets no breakpoints. The run took 334 s at tt alone, and 372 s at ss_cold and 210 s with the search
+  bypassed side by side, with the same code, done 1.2 ns later, the zero frames within 0.02 uV at the output
+  and the function error at 0.0536 % against 0.0551 %, and ``make crossings`` ran with it at four corners. In
+  the next full run the chain run at tt, sample 8, reported "time reversal (2.4955069e-05->2.495506727e-05)", 2.5 ns after a clock crossing
   that fell 2.5 ns after the end of phi2's fall, where the solver takes its smallest steps.
 
 With the pulse, each crossing falls inside an edge whose steps are already cut by its breakpoints, and the
 shim has not stopped in any chain run of a full run or of ``make mismatch``, so the chain bench keeps the
 pulse clock and its stop after the search. In the sine's one run at tt, a maximum step of 20 ns cut the time
 points from 22551 to 15786 and the time by a further 19 %, and a transient tolerance factor of 3 instead of
-the 1 that ngspice sets for XSPICE devices saved as much; a factor of 7 stopped with "timestep too small" in
-the supply ramp. The chain's run time stays open in signoff/pending.
+the 1 that ngspice sets for XSPICE devices saved as much; a factor of 7, tried with the pulse clock, stopped
+with "timestep too small" in the supply ramp. The chain's run time stays open in signoff/pending.
 
 Steps of the CMFB and crosstalk benches
 ---------------------------------------

@@ -100,7 +100,7 @@ listed in signoff/pending.
      - The locked rows list the longest benches first, the chain run is cut to one zero frame and two
        full-scale frames plus a second zero frame, and bypassed runs skip the search.
      - one whole CI run, timed from report.json
-     - Open on run time. A chain run took 484 s alone at tt, above the 2-minute aim, and 398 to 681 s with
+     - Open on run time. A chain run took 484 s at tt with one other run beside it, above the 2-minute aim, and 398 to 681 s with
        eight sharing the cores in the full run of 2026-12-26 at 07:35 UTC, whose spec check took 3566 s
        (signoff/pending: chain_run_time, ci_time). A logic clock without analog breakpoints was tried and
        dropped (design notes, Logic clock of the chain bench).

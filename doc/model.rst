@@ -67,6 +67,12 @@ The bias and OTA runs drive a small-signal current across each device in turn, a
 threshold error then moves the output by its response times gm, and its current-factor error by its
 response times its current.
 
+The sources that hold the outputs, the summing nodes and vctl in ``model_ota.sp``, and the 1 GH paths and
+the common-mode source that set the DC point of ``model_loop.sp``, are fixtures of these parameter runs: the
+sources read the OTA at a known operating point, and the 1 GH paths are open at every frequency measured.
+They stand in for the CMFB and the feedback only while the model takes its parameters. The transistors' answer that agree_pct compares
+with is ``model_step.sp``, the settling bench itself, which has no such source.
+
 Equations
 ---------
 
@@ -374,4 +380,6 @@ The crosstalk of the model's two-column run, 0.0015 to 0.0025 mV, is about a ten
 bench's 0.021 mV. That run starts from the operating point that the trim holds and has no level shifters,
 and the shift is read from measures that ngspice prints with seven digits. In a uniform frame every
 column of a group takes the same share from its seven neighbours, so the figure moves the frame's mean and
-neither its spread nor agree_pct.
+neither its spread nor agree_pct. Both figures are near what the solver resolves at a relative tolerance of 1e-4 on a 1 V output (the
+crosstalk bench read 0.0150 mV at tt with steps of 5 ns and 0.0078 mV with steps of 20 ns, design notes), so
+they bound the coupling rather than measure it.
