@@ -1,41 +1,92 @@
 # NOVICA latch-up and wide-metal spacing figures
 import math
+import os
 import sys
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import klayout.db as db
 
-# drawing layers of SG13G2
-ACTIV = (1, 0)
-PSD = (14, 0)
-NSD_BLOCK = (7, 21)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
-INDUCTOR = (27, 0)
+# kit layer table, relative to PDK_ROOT
+LAYER_TABLE = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+# layers by their names in the kit's table, a bare name being the drawing purpose
+ACTIV = "Activ"
+PSD = "pSD"
+NSD_BLOCK = "nSD.block"
+NWELL = "NWell"
+PWELL_BLOCK = "PWell.block"
+INDUCTOR = "IND"
 
 # LU.b: every part of an N+ area in the PWell lies within this distance of a pSD-PWell tie
 LU_B_UM = 20.0
 
 # wide-line spacing: rule, layer, space, width exceeded, parallel run exceeded (um)
 WIDE_SPACE = [
-    ("m1_e", "Metal1", (8, 0), 0.22, 0.3, 1.0),
-    ("m1_f", "Metal1", (8, 0), 0.6, 10.0, 10.0),
-    ("m2_e", "Metal2", (10, 0), 0.24, 0.39, 1.0),
-    ("m2_f", "Metal2", (10, 0), 0.6, 10.0, 10.0),
-    ("m3_e", "Metal3", (30, 0), 0.24, 0.39, 1.0),
-    ("m3_f", "Metal3", (30, 0), 0.6, 10.0, 10.0),
-    ("m4_e", "Metal4", (50, 0), 0.24, 0.39, 1.0),
-    ("m4_f", "Metal4", (50, 0), 0.6, 10.0, 10.0),
-    ("m5_e", "Metal5", (67, 0), 0.24, 0.39, 1.0),
-    ("m5_f", "Metal5", (67, 0), 0.6, 10.0, 10.0),
-    ("tm2_br", "TopMetal2", (134, 0), 5.0, 5.0, 50.0),
+    ("m1_e", "Metal1", 0.22, 0.3, 1.0),
+    ("m1_f", "Metal1", 0.6, 10.0, 10.0),
+    ("m2_e", "Metal2", 0.24, 0.39, 1.0),
+    ("m2_f", "Metal2", 0.6, 10.0, 10.0),
+    ("m3_e", "Metal3", 0.24, 0.39, 1.0),
+    ("m3_f", "Metal3", 0.6, 10.0, 10.0),
+    ("m4_e", "Metal4", 0.24, 0.39, 1.0),
+    ("m4_f", "Metal4", 0.6, 10.0, 10.0),
+    ("m5_e", "Metal5", 0.24, 0.39, 1.0),
+    ("m5_f", "Metal5", 0.6, 10.0, 10.0),
+    ("tm2_br", "TopMetal2", 5.0, 5.0, 50.0),
 ]
+
+# layers whose shapes give the figures, the others only qualify them
+MEASURED = [ACTIV] + list(dict.fromkeys(layer for _, layer, *_ in WIDE_SPACE))
+READ = [ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK, INDUCTOR] + MEASURED[1:]
 
 CIRCLE_POINTS = 256
 
 
 class RuleError(Exception):
     pass
+
+
+def layer_table():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set, so the kit's layer table cannot be found")
+    path = Path(root) / LAYER_TABLE
+    if not path.is_file():
+        raise RuleError(f"{path}: no such file, so the layers cannot be named")
+    try:
+        root_element = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise RuleError(f"{path}: not a readable layer table ({error})")
+    if root_element.tag != "layer-properties":
+        raise RuleError(f"{path}: not a layer table (its root is {root_element.tag})")
+
+    # Every name must map to exactly one layer and datatype, or a misread table would move a layer.
+    table = {}
+    for entry in root_element.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name:
+            continue
+        try:
+            layer, datatype = (int(part) for part in (source or "").strip().split("/"))
+        except ValueError:
+            raise RuleError(f"{path}: layer {name} has the source {source!r}, not LAYER/DATATYPE")
+        if table.get(name, (layer, datatype)) != (layer, datatype):
+            raise RuleError(f"{path}: layer {name} maps to both {table[name]} and {(layer, datatype)}")
+        table[name] = (layer, datatype)
+    if not table:
+        raise RuleError(f"{path}: no layers in the table")
+    return path, table
+
+
+def resolve(names, path, table):
+    specs = {}
+    for name in names:
+        full = name if "." in name else f"{name}.drawing"
+        if full not in table:
+            raise RuleError(f"layer {name} ({full}) is not in the kit's layer table {path}")
+        specs[name] = table[full]
+    return specs
 
 
 def load(path):
@@ -64,6 +115,14 @@ def region(layout, top, spec):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
+def holds_any(layout, top, specs):
+    for spec in specs:
+        index = layout.find_layer(*spec)
+        if index is not None and not top.begin_shapes_rec(index).at_end():
+            return True
+    return False
+
+
 def grown(ties, distance):
     # An inscribed polygon grows a little less than the distance, so a figure can only err high.
     radius = int(round(distance))
@@ -71,11 +130,14 @@ def grown(ties, distance):
     return ties.minkowski_sum(circle).merged()
 
 
-def latchup(layout, top):
-    activ = region(layout, top, ACTIV)
-    outside = region(layout, top, NWELL) + region(layout, top, PWELL_BLOCK)
-    nplus = (activ - region(layout, top, PSD) - region(layout, top, NSD_BLOCK) - outside).merged()
-    ties = ((activ & region(layout, top, PSD)) - outside).merged()
+def latchup(layout, top, layers):
+    def drawn(name):
+        return region(layout, top, layers[name])
+
+    activ = drawn(ACTIV)
+    outside = drawn(NWELL) + drawn(PWELL_BLOCK)
+    nplus = (activ - drawn(PSD) - drawn(NSD_BLOCK) - outside).merged()
+    ties = ((activ & drawn(PSD)) - outside).merged()
     if nplus.is_empty():
         return 0, 0.0, 0, ties.count()
     if ties.is_empty():
@@ -108,10 +170,10 @@ def projection(part, other):
     return max(0.0, min(max(along), length) - max(min(along), 0.0))
 
 
-def wide_space(layout, top, spec, space, width, run):
-    metal = region(layout, top, spec)
-    if spec == (134, 0):
-        metal = (metal - region(layout, top, INDUCTOR)).merged()
+def wide_space(layout, top, layers, layer, space, width, run):
+    metal = region(layout, top, layers[layer])
+    if layer == "TopMetal2":
+        metal = (metal - region(layout, top, layers[INDUCTOR])).merged()
     if metal.is_empty():
         return 0
     half = int(round(width / 2 / layout.dbu))
@@ -137,23 +199,32 @@ def wide_space(layout, top, spec, space, width, run):
 def main(paths):
     if not paths:
         raise RuleError("usage: rules.py GDS [GDS ...]")
+
+    # name every layer from the kit's table before reading a layout
+    table_path, table = layer_table()
+    layers = resolve(READ, table_path, table)
+    print(f"layers from {table_path}: " + ", ".join(f"{name} {layer}/{datatype}"
+                                                    for name, (layer, datatype) in layers.items()), flush=True)
+
     total_lu = 0
     worst = 0.0
     totals = {name: 0 for name, *_ in WIDE_SPACE}
     for path in paths:
         layout, top = load(path)
         print(f"checking {path} (top cell {top.name})", flush=True)
+        if not holds_any(layout, top, [layers[name] for name in MEASURED]):
+            raise RuleError(f"{path}: holds none of the measured layers ({', '.join(MEASURED)})")
 
         # LU.b
-        violations, distance, pieces, ties = latchup(layout, top)
+        violations, distance, pieces, ties = latchup(layout, top, layers)
         total_lu += violations
         worst = max(worst, distance)
         shown = "none" if math.isinf(distance) else f"{distance:.3f} um"
         print(f"  LU.b: {pieces} N+ pieces, {ties} substrate ties, {violations} beyond {LU_B_UM:g} um, worst {shown}")
 
         # wide-line spacing
-        for name, layer, spec, space, width, run in WIDE_SPACE:
-            count = wide_space(layout, top, spec, space, width, run)
+        for name, layer, space, width, run in WIDE_SPACE:
+            count = wide_space(layout, top, layers, layer, space, width, run)
             totals[name] += count
             if count:
                 print(f"  {layer} {name}: {count} spaces under {space:g} um beside lines wider than {width:g} um")

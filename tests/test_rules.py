@@ -1,5 +1,6 @@
 """Layout rule figures on small drawn layouts"""
 
+import os
 import re
 import subprocess
 import sys
@@ -10,6 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
+KIT_TABLE = Path("ihp-sg13g2") / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+sys.path.insert(0, str(SCRIPT.parent))
+import rules  # noqa: E402
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METAL1, METAL2, METAL5, TOPMETAL2 = (8, 0), (10, 0), (67, 0), (134, 0)
@@ -29,9 +33,12 @@ def draw(folder, name, boxes):
     return path
 
 
-def run(*paths):
+def run(*paths, pdk_root=None):
+    environment = dict(os.environ)
+    if pdk_root is not None:
+        environment["PDK_ROOT"] = str(pdk_root)
     done = subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)], capture_output=True, text=True,
-                          timeout=60)
+                          timeout=60, env=environment)
     print(done.stdout, done.stderr, sep="")
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures
@@ -148,3 +155,93 @@ def test_one_bad_file_among_good_fails(tmp_path):
     done, figures = run(good, tmp_path / "absent.gds")
     assert done.returncode != 0
     assert figures == {}
+
+
+def test_gds_without_measured_layers_fails(tmp_path):
+    # an NWell and a text layer only, so nothing to measure
+    path = draw(tmp_path, "unmeasured", {NWELL: [(0, 0, 10, 10)], (8, 25): [(0, 0, 1, 1)]})
+    done, figures = run(path)
+    assert done.returncode != 0
+    assert figures == {}
+    assert "holds none of the measured layers" in done.stderr
+
+
+def test_one_measured_layer_is_enough(tmp_path):
+    path = draw(tmp_path, "metal3", {(30, 0): [(0, 0, 1, 1)]})
+    done, figures = run(path)
+    assert done.returncode == 0
+    assert figures["wide_space_violations"] == 0
+
+
+# layer names from the kit's table
+def kit_copy(folder, old=None, new=None):
+    """A kit root whose layer table is the kit's own, with one text replaced."""
+    text = (Path(os.environ["PDK_ROOT"]) / KIT_TABLE).read_text()
+    if old is not None:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    path = folder / "kit" / KIT_TABLE
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return folder / "kit"
+
+
+def test_layers_resolve_to_the_kit_numbers():
+    path, table = rules.layer_table()
+    layers = rules.resolve(rules.READ, path, table)
+    assert layers["Activ"] == ACTIV
+    assert layers["pSD"] == PSD
+    assert layers["NWell"] == NWELL
+    assert layers["nSD.block"] == (7, 21)
+    assert layers["PWell.block"] == (46, 21)
+    assert layers["Metal1"] == METAL1
+    assert layers["Metal2"] == METAL2
+    assert layers["Metal5"] == METAL5
+    assert layers["TopMetal2"] == TOPMETAL2
+
+
+def test_unknown_layer_name_is_an_error():
+    path, table = rules.layer_table()
+    with pytest.raises(rules.RuleError, match="layer nolayer .* not in the kit's layer table"):
+        rules.resolve(["Activ", "nolayer"], path, table)
+
+
+def test_layer_missing_from_the_table_fails(tmp_path):
+    kit = kit_copy(tmp_path, "<name>pSD.drawing</name>", "<name>nolayer.drawing</name>")
+    done, figures = run(nplus_beside_tie(tmp_path, "reach19", 19), pdk_root=kit)
+    assert done.returncode != 0
+    assert figures == {}
+    assert "layer pSD (pSD.drawing) is not in the kit's layer table" in done.stderr
+
+
+def test_copied_table_gives_the_same_figures(tmp_path):
+    done, figures = run(nplus_beside_tie(tmp_path, "reach21", 21), pdk_root=kit_copy(tmp_path))
+    assert done.returncode == 0
+    assert figures["lu_b_violations"] == 1
+
+
+def test_missing_kit_fails(tmp_path):
+    done, figures = run(nplus_beside_tie(tmp_path, "reach19", 19), pdk_root=tmp_path / "nokit")
+    assert done.returncode != 0
+    assert figures == {}
+    assert "nokit" in done.stderr and "no such file" in done.stderr
+
+
+def test_unset_kit_root_fails(tmp_path):
+    path = nplus_beside_tie(tmp_path, "reach19", 19)
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True,
+                          timeout=60, env=environment)
+    assert done.returncode != 0
+    assert "PDK_ROOT is not set" in done.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("<source>8/0</source>", "<source>8/x</source>", "not LAYER/DATATYPE"),
+    ("</layer-properties>", "", "not a readable layer table"),
+])
+def test_garbled_layer_table_fails(tmp_path, old, new, message):
+    done, figures = run(nplus_beside_tie(tmp_path, "reach19", 19), pdk_root=kit_copy(tmp_path, old, new))
+    assert done.returncode != 0
+    assert figures == {}
+    assert message in done.stderr
