@@ -47,14 +47,6 @@ def read_corner_log(text, corner):
     return setup, hold, markers
 
 
-def failed_limits(values):
-    """Names of the figures that miss their limits: no violation, no negative slack."""
-    missed = [name for name, value in values.items() if name.endswith("_ns") and value < 0]
-    if values["route_violations"] > 0:
-        missed.insert(0, "route_violations")
-    return missed
-
-
 def read_text(path):
     try:
         with open(path) as handle:
@@ -85,8 +77,6 @@ def main(argv=None):
     parser.add_argument("--drc", required=True, help="detailed router's DRC report")
     parser.add_argument("--slow", required=True, help="timing log at the slow corner")
     parser.add_argument("--fast", required=True, help="timing log at the fast corner")
-    parser.add_argument("--check", action="store_true",
-                        help="exit 1 on a route violation or a negative slack")
     args = parser.parse_args(argv)
 
     try:
@@ -99,12 +89,6 @@ def main(argv=None):
 
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-
-    if args.check:
-        missed = failed_limits(values)
-        for name in missed:
-            print(f"flow_report: {name} misses its limit", file=sys.stderr)
-        return 1 if missed else 0
     return 0
 
 

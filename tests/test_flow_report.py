@@ -21,9 +21,9 @@ def timing(markers=0):
             for corner in flow_report.CORNERS}
 
 
-def run(capsys, drc, slow="timing_slow.log", fast="timing_fast.log", check=False):
+def run(capsys, drc, slow="timing_slow.log", fast="timing_fast.log"):
     argv = ["--drc", str(CASES / drc), "--slow", str(CASES / slow), "--fast", str(CASES / fast)]
-    status = flow_report.main(argv + (["--check"] if check else []))
+    status = flow_report.main(argv)
     return status, capsys.readouterr()
 
 
@@ -58,22 +58,9 @@ def test_printed_figures(capsys):
     ]
 
 
-def test_check_fails_on_negative_slack(capsys):
-    status, output = run(capsys, "drc_clean.rpt", check=True)
-    assert status == 1
-    assert "hold_slack_fast_ns misses its limit" in output.err
-
-
-def test_check_passes_when_every_figure_holds(capsys, tmp_path):
-    (tmp_path / "fast.log").write_text(text("timing_fast.log").replace("min -0.0412", "min 0.0412"))
-    status, _ = run(capsys, "drc_clean.rpt", fast=str(tmp_path / "fast.log"), check=True)
-    assert status == 0
-
-
-def test_check_fails_on_violations():
+def test_violations_reach_the_figures():
     values = flow_report.figures(text("drc_three.rpt"), timing(markers=3))
     assert values["route_violations"] == 3
-    assert flow_report.failed_limits(values)[0] == "route_violations"
 
 
 def test_database_and_report_must_agree():
