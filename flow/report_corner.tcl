@@ -22,7 +22,7 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Report slack, route markers and the worst paths
+# Report slack and route markers
 puts "corner $::env(FLOW_CORNER)"
 report_units
 report_worst_slack -max -digits 4
@@ -32,6 +32,17 @@ foreach category [[ord::get_db_block] getMarkerCategories] {
     incr drc_markers [$category getMarkerCount]
 }
 puts "route markers $drc_markers"
+
+# Report each limit's worst pin, every pin over a limit and the unconstrained endpoints. A check that
+# finds nothing prints nothing, so each report gets a section line of its own.
+puts "section limits"
+report_check_types -max_slew -max_capacitance -max_fanout -digits 3
+puts "section violators"
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 3
+puts "section unconstrained"
+check_setup -verbose -unconstrained_endpoints
+puts "section end"
+
+# Report the worst paths
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
-report_check_types -max_slew -max_capacitance -max_fanout -violators
