@@ -43,7 +43,9 @@ TOPS = {
 MATCHED = {"sinks": ["ab", "cd"], "ncasc": ["PN"], "input": ["AB"], "pcasc": ["PN"], "tops": ["PN"]}
 
 # bottom to top: tap strips, track bands (Metal2, gates of the row above last) and rows
-# The p and n tracks of each band have like neighbours, so both sides couple alike.
+# A band marked clear starts RING_CLEAR above the ring below it.
+# The p and n tracks of each band have like neighbours, so both sides couple alike. The two output bands
+# hold outp and outn in opposite order, so each output lies once beside a device row and once beside a tap.
 STACK = [
     ("tap", "ptap", "vss"),
     ("tracks", ["vbn", "vctl"]),
@@ -54,16 +56,21 @@ STACK = [
     ("row", [("ncasc", NCASC_ROW, NCASC)]),
     ("tracks", ["outp", "fp", "fn", "outn"]),
     ("tap", "ptap", "vss"),
-    ("tracks", ["inp", "inn"]),
+    ("tap", "ring", "tail"),
+    ("tracks", ["tail", "inp", "inn", "tail"]),
     ("row", [("input", INPUT_ROW, INPUT)]),
-    ("tracks", ["tail", "fp", "fn", "tail", "vbpc", "vbp"]),
+    ("tracks", ["tail", "fp", "fn", "tail"]),
+    ("tap", "ring", "tail"),
+    ("tracks", ["vbpc", "vbp"], "clear"),
     ("row", [("pcasc", PCASC_ROW, PCASC), ("tops", TOP_ROW, TOPS)]),
-    ("tracks", ["outp", "topp", "tail", "topn", "outn"]),
+    ("tracks", ["outn", "topn", "tail", "topp", "outp"]),
     ("tap", "ntap", "vdd"),
 ]
 LEFT_RISERS = ["vss", "fp", "outp", "vbn", "tail"]
-RIGHT_RISERS = ["vss", "fn", "outn", "vctl"]
+RIGHT_RISERS = ["vss", "fn", "outn", "vctl", "tail"]
 PARTNERS = {"fp": "fn", "outp": "outn", "topp": "topn", "inp": "inn"}
+TWIN = {**PARTNERS, **{n: p for p, n in PARTNERS.items()}}
+EXITS = ["inp", "inn"]
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "fp", "fn", "vctl", "vbp", "vbpc", "vbn", "vbnc"]
 
 # dimensions in nm
@@ -75,7 +82,16 @@ PAD = 290          # Metal1 around a via or contact
 CUT = 190          # Via1 and Via2
 CONT = 160
 TAP_H = 1000
-WELL_TAP = 1000    # ntap beside the input row
+TAP_GAP = 1300     # ptap active to ring active, for the ring's well (NW.e1, NW.f1)
+RING_GAP = 1000    # input row active to the ring's sides
+RING_CLEAR = 1700  # ring to the gate tracks above it, for the wells of different nets (NW.b1, NBL.d)
+RING_WELL = 620    # NWell round the ring (NW.e1)
+
+# Metal fill is kept off the input pair by the Metal1 to Metal5 no-fill layers and NoMetFiller, which also
+# covers both top metals. Activ and GatPoly fill keep 1 um and 1.1 um from any NWell (AFil.d, GFil.e), so
+# none can land in the ring. Their no-fill layers are left out because Magic reads them as obstructions that
+# erase the devices' active and poly.
+NO_FILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (160, 0)]
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -135,12 +151,13 @@ previous = None
 for item in STACK:
     kind = item[0]
     if kind == "tap":
-        centre = y + (1000 if previous == "tracks" else 0) + TAP_H // 2
+        gap = {"tracks": 1000, "tap": TAP_GAP}.get(previous, 0)
+        centre = y + gap + TAP_H // 2
         tap_strips.append((item[1], item[2], centre))
         tracks.setdefault(item[2], []).append(centre)
         y = centre + TAP_H // 2
     elif kind == "tracks":
-        first = y + {"tap": 1100, "row": 700}[previous]
+        first = y + (RING_CLEAR if item[-1] == "clear" else {"tap": 1100, "row": 700}[previous])
         for i, net in enumerate(item[1]):
             tracks.setdefault(net, []).append(first + i * PITCH)
         bands.append([first + i * PITCH for i in range(len(item[1]))])
@@ -160,6 +177,7 @@ for item in STACK:
         placed_rows.append((base, height, [d for p in parts for d in p]))
         y = base + height
     previous = kind
+net_at = {ty: net for net, heights in tracks.items() for ty in heights}
 
 
 reach = {}         # track height -> x of every via on it
@@ -184,7 +202,14 @@ def band_below(row_base, net):
     return max(below)
 
 
+def twin_track(ty):
+    # the track of the net's twin in the same band
+    band = next((b for b in bands if ty in b), [])
+    return next((t for t in band if net_at[t] == TWIN.get(net_at[ty])), None)
+
+
 # gates, drains and sources
+# A p or n net's Metal1 runs on to its twin's track, so both nets of a pair carry the same Metal1.
 tap_centres = {c for _, _, c in tap_strips}
 for base, height, devices in placed_rows:
     for d in devices:
@@ -206,15 +231,20 @@ for base, height, devices in placed_rows:
             source, drain, gate = d["nets"]
             nets = [source if i % 2 == 0 else drain for i in range(len(stripes))]
             ty = band_below(base, gate)
-            box("m1", gate_x - PAD // 2, ty - PAD // 2, gate_x + PAD // 2, base - 200)
+            end = min(ty, twin_track(ty) or ty)
+            box("m1", gate_x - PAD // 2, end - PAD // 2, gate_x + PAD // 2, base - 200)
             via1(gate_x, ty)
         for s, net in zip(stripes, nets):
             ty = band_above(s.top, net)
             cx = s.center().x
-            box("m1", s.left, s.top, s.right, ty)
-            if ty not in tap_centres:
-                box("m1", cx - PAD // 2, ty - PAD // 2, cx + PAD // 2, ty + PAD // 2)
-                via1(cx, ty)
+            if ty in tap_centres:
+                box("m1", s.left, s.top, s.right, ty)
+                continue
+            end = max(ty, twin_track(ty) or ty)
+            box("m1", s.left, s.top, s.right, end)
+            for level in {ty, end}:
+                box("m1", cx - PAD // 2, level - PAD // 2, cx + PAD // 2, level + PAD // 2)
+            via1(cx, ty)
 
 # matched pairs share their centroid
 for name, pairs in MATCHED.items():
@@ -226,11 +256,24 @@ for name, pairs in MATCHED.items():
             centroids.append((sum(c.x for c in centres) / len(centres), sum(c.y for c in centres) / len(centres)))
         assert abs(centroids[0][0] - centroids[1][0]) < 1 and abs(centroids[0][1] - centroids[1][1]) < 1, (name, pair)
 
+# tie ring round the input row
+# The ring is an ntap on tail, because tail is the pair's well and body net. It holds the whole well at the
+# source potential and collects the carriers that reach the well, which a ptap outside the well would not.
+input_base, input_height, input_devices = row_of("input")
+input_left = min(d["x"] + d["active"].left for d in input_devices)
+input_right = max(d["x"] + d["active"].right for d in input_devices)
+ring_left = input_left - RING_GAP - 1000
+ring_right = input_right + RING_GAP + 1000
+ring_low, ring_high = [c for kind, _, c in tap_strips if kind == "ring"]
+
 # substrate and well ties
 for kind, net, centre in tap_strips:
     if kind == "ptap":
         cell = layout.create_cell("ptap1", "SG13_dev", {"w": "%gu" % (2 * span / 1000), "l": "1u"})
         x0, x1 = -span, span
+    elif kind == "ring":
+        x0, x1 = ring_left, ring_right
+        cell = layout.create_cell("ntap1", "SG13_dev", {"w": "%gu" % ((x1 - x0) / 1000), "l": "1u"})
     else:
         devices = row_of("tops")[2]
         x0 = min(d["x"] + d["active"].left for d in devices)
@@ -239,19 +282,14 @@ for kind, net, centre in tap_strips:
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x0, centre - TAP_H // 2)))
     for x in range(x0 + 600, x1 - 400, 2000):
         via1(x, centre)
-
-input_base, input_height, input_devices = row_of("input")
-input_left = min(d["x"] + d["active"].left for d in input_devices)
-input_right = max(d["x"] + d["active"].right for d in input_devices)
-tail_track = band_above(input_base + input_height, "tail")
-well_tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "%gu" % (input_height / 1000)})
-for x in (input_left - WELL_TAP - 1000, input_right + WELL_TAP):
-    top.insert(pya.CellInstArray(well_tap.cell_index(), pya.Trans(x, input_base)))
-    box("m1", x + 500 - PAD // 2, input_base + input_height - 1000, x + 500 + PAD // 2, tail_track + PAD // 2)
-    via1(x + 500, tail_track)
+ring_side = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "%gu" % ((ring_high - ring_low - TAP_H) / 1000)})
+for x in (ring_left, ring_right - 1000):
+    top.insert(pya.CellInstArray(ring_side.cell_index(), pya.Trans(x, ring_low + TAP_H // 2)))
+    box("m1", x + 80, ring_low, x + 920, ring_high)
 
 # wells, implant and thick oxide
-box("nwell", input_left - WELL_TAP - 1000 - 620, input_base - 620, input_right + WELL_TAP + 1620, input_base + input_height + 620)
+ring_box = pya.Box(ring_left, ring_low - TAP_H // 2, ring_right, ring_high + TAP_H // 2).enlarged(RING_WELL, RING_WELL)
+top.shapes(L["nwell"]).insert(ring_box)
 box("psd", input_left - 180, input_base - 400, input_right + 180, input_base + input_height + 400)
 top_base, top_height, top_devices = row_of("tops")
 top_left = min(d["x"] + d["active"].left for d in top_devices)
@@ -265,21 +303,32 @@ riser_x = {}
 for side, nets in ((-1, LEFT_RISERS), (1, RIGHT_RISERS)):
     for i, net in enumerate(nets):
         riser_x.setdefault(net, []).append(side * (span + 1200 + i * PITCH))
+edge = max(abs(x) for xs in riser_x.values() for x in xs) + 250
 ends = {}
 for net, heights in tracks.items():
     for ty in heights:
         xs = reach.get(ty, []) + riser_x.get(net, [])
         ends[ty] = (min(xs) - 250, max(xs) + 250)
 
-# give each p and n track the same run, mirrored
-net_at = {ty: net for net, heights in tracks.items() for ty in heights}
+# Column floorplan: the capacitor array sits to the left of the OTA, so inp and inn leave at the left edge,
+# where they meet the array's sump and sumn pins.
+for net in EXITS:
+    for ty in tracks[net]:
+        ends[ty] = (-edge, ends[ty][1])
+
+# give each p and n track the same run, mirrored, and centre every other track of such a band
 for band in bands:
     for ty in band:
-        twin = next((t for t in band if net_at[t] == PARTNERS.get(net_at[ty])), None)
+        twin = twin_track(ty)
         if twin is not None:
             left = min(ends[ty][0], -ends[twin][1])
             right = max(ends[ty][1], -ends[twin][0])
             ends[ty], ends[twin] = (left, right), (-right, -left)
+    if any(twin_track(ty) for ty in band):
+        for ty in band:
+            if twin_track(ty) is None:
+                reach_out = max(-ends[ty][0], ends[ty][1])
+                ends[ty] = (-reach_out, reach_out)
 
 # stretch a shield track over the whole of its band
 for band in bands:
@@ -287,16 +336,26 @@ for band in bands:
         if ty not in reach:
             ends[ty] = (min(ends[t][0] for t in band), max(ends[t][1] for t in band))
 
+# each riser of a pair spans both nets' tracks
+spans = {}
+for net, heights in tracks.items():
+    both = heights + tracks.get(TWIN.get(net), [])
+    spans[net] = (min(both) - 150, max(both) + 150)
+
 for net, heights in tracks.items():
     for ty in heights:
         box("m2", ends[ty][0], ty - WIRE // 2, ends[ty][1], ty + WIRE // 2)
     for rx in riser_x.get(net, []):
-        box("m3", rx - WIRE // 2, min(heights) - 150, rx + WIRE // 2, max(heights) + 150)
+        box("m3", rx - WIRE // 2, spans[net][0], rx + WIRE // 2, spans[net][1])
         for ty in heights:
             square("via2", rx, ty, CUT)
 x_min = min(x for x, _ in ends.values()) - 400
 x_max = max(x for _, x in ends.values()) + 400
 box("tgo", x_min, -800, x_max, vdd_tap + TAP_H // 2 + 800)
+
+# keep fill off the input pair and its ring
+for spec in NO_FILL:
+    top.shapes(layout.layer(*spec)).insert(ring_box)
 
 # port labels on their Metal2 tracks
 for net in PORTS:
