@@ -25,8 +25,12 @@ STRIPS = {
     "sumn": [("cinn", "m3", 3.0, "left"), ("outn", "m4", 7.0, "right")],
 }
 
-# summing node exits on TopMetal2 from the Cf unit, upward or downward
-EXITS = {"sump": 1, "sumn": -1}
+# side of each active row that its bottom plate strips lie on, upward or downward
+OUTWARD = {"sump": 1, "sumn": -1}
+
+# Column floorplan: the array sits to the left of the OTA. sump and sumn leave on the right edge, which faces
+# the OTA's inp and inn exits, beside outp and outn, and cinp and cinn leave on the left toward the input
+# switches.
 
 SIDE = 12.855
 GAP = 2.0
@@ -48,7 +52,13 @@ layout.dbu = 0.001
 top = layout.create_cell("novica_caparray")
 L = {name: layout.layer(*spec) for name, spec in {
     "m1": (8, 0), "m1_text": (8, 25), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
-    "m5": (67, 0), "m5_text": (67, 25), "topvia1": (125, 0), "tm1": (126, 0), "tm1_text": (126, 25), "topvia2": (133, 0), "tm2": (134, 0)}.items()}
+    "m5": (67, 0), "m5_text": (67, 25), "topvia1": (125, 0), "tm1": (126, 0), "tm1_text": (126, 25), "topvia2": (133, 0), "tm2": (134, 0),
+    "tm2_text": (134, 25)}.items()}
+
+# The Activ and GatPoly no-fill layers and NoMetFiller keep the fill of every level off the array. The kit's
+# metal no-fill layers are left out because Magic reads them as obstructions and drops most of the extracted
+# capacitance of the plates, bars and strips under them.
+NO_FILL = [(1, 23), (5, 23), (160, 0)]
 
 
 def snap(value):
@@ -116,21 +126,24 @@ for row, letters in enumerate(rows):
 
 # Active top plates are joined by a TopMetal2 bar through one TopVia2 at each centre. TopMetal1 bridges
 # would lie on the bottom plate margins beside them and add about 0.7 fF each, more than its share to Cf,
-# which drew the ratio 0.14 % low. The bar runs on over the end gaps so that every unit has it on both sides.
+# which drew the ratio 0.14 % low. The bar runs on over the left end gap so that every unit has it on both
+# sides, and on to the summing node's pin beyond the ring on the right.
 for row, letters in enumerate(rows):
     active = [column for column, letter in enumerate(letters) if letter != "D"]
     if not active:
         continue
+    net = UNITS[letters[active[0]]][0]
     _, y = origin(0, row)
     centre_y = y + SIDE / 2
     bar_x1 = origin(active[0], row)[0] - GAP - BAR_OVERHANG
-    bar_x2 = origin(active[-1], row)[0] + SIDE + GAP + BAR_OVERHANG
-    box("tm2", bar_x1, centre_y - BAR_WIDTH / 2, bar_x2, centre_y + BAR_WIDTH / 2)
+    pin_x1, pin_x2 = ring_right + PAD_GAP, ring_right + PAD_GAP + PAD
+    box("tm2", bar_x1, centre_y - BAR_WIDTH / 2, pin_x2, centre_y + BAR_WIDTH / 2)
+    label("tm2_text", net, (pin_x1 + pin_x2) / 2, centre_y)
     for column in active:
         centre_x = snap(origin(column, row)[0] + SIDE / 2)
         box("topvia2", centre_x - 0.45, snap(centre_y) - 0.45, centre_x + 0.45, snap(centre_y) + 0.45)
 
-# summing nodes leave the array on TopMetal2 from their Cf unit, with the same stub over every Cs unit's gap
+# every active unit carries the same TopMetal2 stub over its outer gap
 for row, letters in enumerate(rows):
     for column, letter in enumerate(letters):
         if letter == "D":
@@ -138,11 +151,7 @@ for row, letters in enumerate(rows):
         net = UNITS[letter][0]
         x, y = origin(column, row)
         centre_x, centre_y = x + SIDE / 2, y + SIDE / 2
-        if letter.islower():
-            end_y = ring_top + PAD_GAP if EXITS[net] > 0 else ring_bottom - PAD_GAP
-            label("tm1_text", net, centre_x, centre_y)
-        else:
-            end_y = centre_y + EXITS[net] * (SIDE / 2 + GAP + BAR_OVERHANG)
+        end_y = centre_y + OUTWARD[net] * (SIDE / 2 + GAP + BAR_OVERHANG)
         box("tm2", centre_x - BAR_WIDTH / 2, centre_y, centre_x + BAR_WIDTH / 2, end_y)
 
 
@@ -163,7 +172,7 @@ for row, letters in enumerate(rows):
     if not active:
         continue
     side = UNITS[letters[active[0]]][0]
-    outward = EXITS[side]
+    outward = OUTWARD[side]
     _, y = origin(0, row)
     inner_edge = y + SIDE + GAP if outward > 0 else y - GAP
     first_x = origin(active[0], row)[0] + CONNECTOR_X - CONNECTOR_WIDTH / 2
@@ -200,5 +209,9 @@ box("m1", tie_x - 0.35, tie_y, tie_x + 0.35, tie_y + 1.8)
 box("m5", tie_x - 0.35, tie_y + 1.2, tie_x + 0.35, ring_bottom)
 label("m5_text", "vss", tie_x, ring_bottom + PLATE)
 label("m1_text", "vss", tie_x, tie_y)
+
+# keep fill off the array
+for spec in NO_FILL:
+    top.shapes(layout.layer(*spec)).insert(pya.DBox(ring_left, ring_bottom, ring_right, ring_top))
 
 layout.write("build/gds/novica_caparray.gds")

@@ -87,11 +87,11 @@ RING_GAP = 1000    # input row active to the ring's sides
 RING_CLEAR = 1700  # ring to the gate tracks above it, for the wells of different nets (NW.b1, NBL.d)
 RING_WELL = 620    # NWell round the ring (NW.e1)
 
-# Metal fill is kept off the input pair by the Metal1 to Metal5 no-fill layers and NoMetFiller, which also
-# covers both top metals. Activ and GatPoly fill keep 1 um and 1.1 um from any NWell (AFil.d, GFil.e), so
-# none can land in the ring. Their no-fill layers are left out because Magic reads them as obstructions that
-# erase the devices' active and poly.
-NO_FILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (160, 0)]
+# NoMetFiller keeps the fill of every metal level off the input pair. The kit's Metal no-fill layers are
+# left out because Magic reads them as obstructions and drops most of the capacitance of the wires under
+# them, and the Activ and GatPoly ones because Magic reads them as obstructions, which split the gates.
+# Activ and GatPoly fill keep 1 um and 1.1 um from any NWell (AFil.d, GFil.e), so none can land in the ring.
+NO_FILL = [(160, 0)]
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
