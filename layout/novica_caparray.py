@@ -60,6 +60,8 @@ L = {name: layout.layer(*spec) for name, spec in {
 # capacitance of the plates, bars and strips under them.
 NO_FILL = [(1, 23), (5, 23), (160, 0)]
 
+LABEL_PROPERTY = 1  # GDS property of each unit instance with its plan letter, for the layout picture
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -106,7 +108,8 @@ unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{SIDE}u", "l": f"{SIDE}u"}
 plate = unit.dbbox_per_layer(L["tm1"])
 for row, letters in enumerate(rows):
     for column, letter in enumerate(letters):
-        top.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(*origin(column, row))))
+        placed = top.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(*origin(column, row))))
+        placed.set_property(LABEL_PROPERTY, letter)
 
 # join the dummies into a ring on both plates, tied together in every gap
 for row, letters in enumerate(rows):

@@ -93,6 +93,8 @@ RING_WELL = 620    # NWell round the ring (NW.e1)
 # Activ and GatPoly fill keep 1 um and 1.1 um from any NWell (AFil.d, GFil.e), so none can land in the ring.
 NO_FILL = [(160, 0)]
 
+LABEL_PROPERTY = 1  # GDS property of each device instance with its letter, for the layout picture
+
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
@@ -170,7 +172,8 @@ for item in STACK:
         for part in parts:
             for d in part:
                 d["x"], d["y"] = x - d["active"].left, base - d["active"].bottom
-                top.insert(pya.CellInstArray(d["cell"].cell_index(), pya.Trans(d["x"], d["y"])))
+                placed = top.insert(pya.CellInstArray(d["cell"].cell_index(), pya.Trans(d["x"], d["y"])))
+                placed.set_property(LABEL_PROPERTY, d["letter"])
                 x += d["active"].width() + GAP
                 height = max(height, d["active"].height())
             x += GROUP_GAP - GAP
