@@ -52,7 +52,7 @@ layout.dbu = 0.001
 top = layout.create_cell("novica_caparray")
 L = {name: layout.layer(*spec) for name, spec in {
     "m1": (8, 0), "m1_text": (8, 25), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
-    "m5": (67, 0), "m5_text": (67, 25), "topvia1": (125, 0), "tm1": (126, 0), "tm1_text": (126, 25), "topvia2": (133, 0), "tm2": (134, 0),
+    "m5": (67, 0), "m5_text": (67, 25), "topvia1": (125, 0), "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0),
     "tm2_text": (134, 25)}.items()}
 
 # The Activ and GatPoly no-fill layers and NoMetFiller keep the fill of every level off the array. The kit's

@@ -319,11 +319,15 @@ for net in EXITS:
     for ty in tracks[net]:
         ends[ty] = (-edge, ends[ty][1])
 
-# give each p and n track the same run, mirrored, and centre every other track of such a band
+# give each p and n track the same run, mirrored, or side by side for the inputs that leave at one edge, and
+# centre every other track of such a band
 for band in bands:
     for ty in band:
         twin = twin_track(ty)
-        if twin is not None:
+        if twin is not None and net_at[ty] in EXITS:
+            run = (min(ends[ty][0], ends[twin][0]), max(ends[ty][1], ends[twin][1]))
+            ends[ty] = ends[twin] = run
+        elif twin is not None:
             left = min(ends[ty][0], -ends[twin][1])
             right = max(ends[ty][1], -ends[twin][0])
             ends[ty], ends[twin] = (left, right), (-right, -left)
