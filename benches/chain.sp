@@ -2,14 +2,14 @@ NOVICA chain: bias cell, one column, seven gate loads and the trim logic
 .include ../circuits/novica_column.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vdd=3.3 vddd=1.2 trim_bypass=0
+.param vdd=3.3 vddd=1.2 trim_bypass=0 max_step=5n
 * iref_delay moves the global current, and with it the release of rst_n, later by whole lines
 .param iref_delay=0 phases_in_trim=1
 * release_delay moves the release of rst_n within a line, and frame_delay moves the frames by whole lines;
 * a bypassed search ends with the wait, so its frames come two lines earlier
 .param release_delay=0 frame_delay=0
 .param t0={iref_delay} tf={iref_delay+frame_delay-10u*trim_bypass} t_rst={iref_delay+2u+release_delay} t_end={tf+50u}
-.param iref_value=1u vrst=1.75 fs=0.5 clock_cycles={(iref_delay+release_delay+31u)/100n}
+.param iref_value=1u vrst=1.75 fs=0.5
 .param vrst_p={vrst} vrst_n={vrst} third_sign=1
 
 * supplies ramp from zero in 1 us
@@ -82,8 +82,11 @@ Xadc_p outp 0 cap_cmim w=25.7u l=25.7u
 Xadc_n outn 0 cap_cmim w=25.7u l=25.7u
 
 * trim logic inputs
-* the clock stops 1 us after the latest end of the search, since the logic only holds its outputs then
-Vclk clk_s 0 pulse(0 {vddd} 50n 5n 5n 45n 100n {clock_cycles})
+* The 10 MHz clock is a sine that rises through mid-supply at 52.5 ns and every 100 ns after, as a pulse with
+* 5 ns edges would. A pulse puts four breakpoints in every period, and after each one ngspice restarts from a
+* step of some 20 ps, which cost 60 time points a period; the sine sets none, and the input bridge sees each
+* edge at most one step late.
+Vclk clk_s 0 sin({0.5*vddd} {0.5*vddd} 10meg 27.5n 0 -90)
 Vrst rstn_s 0 pwl(0 0 {t_rst} 0 {t_rst+10n} {vddd})
 Vbyp byp_s 0 pwl(0 0 1u {vddd*trim_bypass})
 Rclk clk_s clk 1k
@@ -95,9 +98,13 @@ Cbyp bypass 0 5f
 
 Aadc [clk rst_n bypass comp] [d_clk d_rst_n d_bypass d_comp] to_digital
 .model to_digital adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1n fall_delay=1n)
-* Icarus puts the most significant bit of a bus first in the vector
+* Icarus puts the most significant bit of a bus first in the vector.
+* The logic's outputs lag each clock edge by 1 ns more than the largest step, so the step that carries an edge
+* always ends before the outputs change and d_cosim never has to cut it short to show them. A cut step that
+* the solver then rejects would send Icarus back in time, which its shim reports as a time reversal. With a
+* lag of exactly the largest step, a run at tt stopped with "timestep too small" as the search ended.
 Atrim [d_clk d_rst_n d_bypass d_comp] [d_trim_en d_eq d_strobe d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done] trim_logic
-.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/novica_trim.vvp"]
+.model trim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/novica_trim.vvp"] delay={max_step+1n}
 Adac [d_trim_en d_eq d_strobe d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_done] [l_trim_en l_eq l_strobe l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_done] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n)
 
@@ -114,7 +121,13 @@ Xbuf_c5 c5 l_c5 vddd_logic 0 sg13g2_buf_1
 Xbuf_done done l_done vddd_logic 0 sg13g2_buf_1
 Cdone done 0 5f
 
-.tran 5n {t_end}
+* ngspice lowers the truncation tolerance from 7 to 1 once XSPICE devices are present. The chain runs at 3,
+* because at 7 three of 18 runs stopped with "timestep too small", two of them in the supply ramp.
+.control
+set xtrtol=3
+.endc
+
+.tran 5n {t_end} 0 {max_step}
 .save v(outp) v(outn) v(vcm) v(vbp) v(vbpc) v(vbn) v(vbnc) v(strobe) v(done) v(vinp) v(vinn)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) i(vi_col) i(vi_bias) i(vi_ref) i(vi_cold)
 

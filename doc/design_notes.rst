@@ -232,7 +232,7 @@ Measures in a control block of the settle bench
 
 The settle bench was to write its step with wrdata from a control block, with the transient started there.
 In batch mode ngspice then evaluated the deck's measures twice, and the second pass failed on every measure
-given by param, so the bench gave no figure. A par() measure also needs its pa_ nodes saved, which .save in
+given by param, so the bench gave no figure. A par() measure also needs its ``pa_`` nodes saved, which .save in
 the deck does not do for a transient started from a control block. The bench keeps its .tran line and prints
 the step as a .print table in its log, which the datasheet's plot script reads. ngspice splits that table into
 blocks of four columns, each with its own header, and the reader joins them on the point index.
@@ -321,8 +321,8 @@ because the Icarus shim of d_cosim cannot go back in time.
   that fell 2.5 ns after the end of phi2's fall, where the solver takes its smallest steps.
 
 With the pulse, each crossing falls inside an edge whose steps are already cut by its breakpoints, and the
-shim has not stopped in any chain run of a full run or of ``make mismatch``, so the chain bench keeps the
-pulse clock and its stop after the search. In the sine's one run at tt, a maximum step of 20 ns cut the time
+shim had not stopped in any chain run of a full run or of ``make mismatch``, so the chain bench kept the
+pulse clock and its stop after the search until the profile below found what sends Icarus back in time. In the sine's one run at tt, a maximum step of 20 ns cut the time
 points from 22551 to 15786 and the time by a further 19 %, and a transient tolerance factor of 3 instead of
 the 1 that ngspice sets for XSPICE devices saved as much; a factor of 7, tried with the pulse clock, stopped
 with "timestep too small" in the supply ramp. The chain's run time stays open in signoff/pending.
@@ -338,3 +338,227 @@ and a run took 58 s instead of 116 s (``signoff sim signoff/novica_cmfb.toml cmf
 figure at tt from 0.0150 to 0.0078 mV, which shows that a shift of some 10 uV is close to what the solver
 resolves at a relative tolerance of 1e-4 on a 1 V output; the crosstalk bench keeps 5 ns, and its figure is
 read as a bound well under the limit of 0.2 mV rather than as a measured coupling.
+
+Profile of a chain run
+----------------------
+
+A chain run of the deck at 977cd4e was profiled at ss_cold, with the extracted OTA, CMFB and capacitor array,
+by running the deck of its ``signoff sim`` folder in ngspice with ``stop when time > T`` at each phase
+boundary and ``rusage all`` before each ``resume`` (2026-12-26, one run with others beside it on 8 cores, so
+the seconds are a share of 214 s and the iterations are the figure to compare).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Time
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Seconds
+   * - power-up
+     - 0 to 2 us
+     - 1768
+     - 470
+     - 6700
+     - 14.8
+   * - wait, 150 clocks
+     - 2 to 17 us
+     - 9423
+     - 1329
+     - 25148
+     - 60.7
+   * - six bit cycles
+     - 17 to 29 us
+     - 11457
+     - 2723
+     - 39157
+     - 83.3
+   * - end of the search
+     - 29 to 30 us
+     - 820
+     - 169
+     - 2571
+     - 6.4
+   * - four frames
+     - 30 to 50 us
+     - 6751
+     - 975
+     - 19645
+     - 48.7
+   * - whole run
+     - 0 to 50 us
+     - 30219
+     - 5666
+     - 93221
+     - 213.8
+
+Matrix loads took 80 % of the time, at about 2.2 ms an iteration for some 400 PSP transistors, so the cost
+follows the number of iterations. The breakpoints came from the pulse clock (four corners in each of its 310
+periods, 1240 in all), the line phases (112), the pixel lines, supplies, iref and rst_n (about 20) and the
+output bridges of the logic (two at each of about 40 output changes). After every breakpoint ngspice cuts the
+order to one and restarts from a step of 20 to 100 ps that doubles back to the 5 ns cap, so each clock corner
+cost about ten points: a 100 ns period took 59 points in the wait, when nothing but the counter moves, and
+the clock alone accounted for some 40 % of the points. Between edges the steps sat at the 5 ns cap that a
+TSTEP of 5 ns sets, and ngspice had lowered the truncation tolerance (trtol) from 7 to 1 because XSPICE
+devices are present.
+
+The time reversal in the Icarus shim was traced with a small deck of a toggle flip-flop or a counter in
+d_cosim beside a diode clipper that makes the solver reject some 2800 steps. Input events that change no
+output never sent Icarus back (0 reversals with a counter whose output stays put, for a pulse clock and for a
+sine), while a toggling output gave 7 reversals with a pulse clock and 51 with a sine. When the logic
+changes an output more than its delay (1 ns) before the end of the step that carried the clock edge, d_cosim
+cuts the step short so that ngspice sees the output, and when the solver rejects that shorter step and
+retries with a shorter one still, Icarus is already past its end. With the output delay at or above the
+largest step no step is ever cut, and the same toy decks gave no reversal.
+
+Chain step control
+------------------
+
+The chain deck now clocks the logic with a 10 MHz sine through the same 1 kOhm and 5 fF, delays the logic's
+outputs by 1 ns more than the largest step (5 ns), and raises the truncation tolerance that ngspice sets for
+XSPICE devices from 1 to 3 (``set xtrtol=3``). These were first run side by side at ss_cold on the deck of one
+``signoff sim`` folder (2026-12-26, four or five runs together on 8 cores, so compare within the table):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Points
+     - Analysis time
+     - Result
+   * - 977cd4e: pulse clock, 5 ns cap, trtol 1
+     - 30308
+     - 245 s and 256 s
+     - reference
+   * - pulse clock, trtol 3
+     - 25147
+     - 189 s
+     - 0.77 of the reference
+   * - sine clock, output delay 5 ns
+     - 21505
+     - 200 s
+     - 0.82
+   * - sine clock, 10 ns cap and delay
+     - 21710
+     - 217 s
+     - 0.89
+   * - sine clock, output delay 5 ns, trtol 3
+     - 16069
+     - 173 s
+     - 0.71
+   * - sine clock, output delay 5 ns, trtol 7
+     - 14464
+     - 125.6 s
+     - 0.49 (47886 iterations against 93221), but see below
+   * - sine clock, trtol 7, 10 ns or 20 ns cap and delay
+     - 11472, 11701
+     - 143 s, 125 s
+     - 4661 and 5115 rejected steps against 1904; 52713 and 55703 iterations
+   * - sine clock, trtol 5 or 7, trapezoidal
+     - 13607, 13137
+     - 121 s, 117 s
+     - trapezoidal with a 10 ns or 20 ns cap stopped with "timestep too small" in the supply ramp
+   * - pulse clock, 20 ns cap, output delay 20 ns
+     - none
+     - none
+     - "timestep too small" at 18.98 us, trouble with node vss_1, when an output changed 20 ns after the
+       edge, far into a long step; a 20 ns cap with a 5 ns delay and a 5 ns cap with a 20 ns delay ran
+
+The profile of the deck at trtol 7 gives 688, 3456, 4794, 327 and 5228 accepted points for the five phases
+above and 47886 iterations in all, with the 5 ns cap binding in the wait, in the integration of each bit and
+in the frames. A larger cap traded points for rejected steps: a 20 ns cap cut each frame to 1000 points and
+raised its rejections from 120 to 440, for no net gain. A raised Newton limit (itl4 25) changed neither deck,
+so the rejections are truncation-error rejections.
+
+Trtol 7 did not hold at every corner and sample. Run at the four corners with 8 samples each, three of the
+first 18 runs stopped with "timestep too small": ss_cold sample 1 at 0.35 us and ss_hot sample 6 at 0.48 us
+in the supply ramp, and tt sample 6 at 17.26 us, as the wait ended. With an output delay of exactly the
+largest step, tt sample 4 had also stopped so at 29.26 us, as the search ended, and ran with a delay of 6 ns,
+or with trtol 5 or 3. The deck therefore keeps trtol 3 and the 6 ns delay. At ss_cold the deck at trtol 3
+gave the same code, 5 ns later, and moved the offset by 0.00002 mV and the function error by -0.001 %.
+
+Steps of the crosstalk and drift benches
+----------------------------------------
+
+Neither bench has XSPICE devices, so both already run at trtol 7 and without clock breakpoints; only the step
+cap was left to try. The crosstalk bench with a 20 ns cap (``.tran 5n 40u 0 20n``, ``signoff sim
+signoff/novica.toml xtalk`` at the four corners, side by side with the deck at 977cd4e, 2026-12-26) stopped
+at ss_cold with "timestep too small" at 0.71 us, trouble with node vdd, and moved shift_mv from 0.015,
+0.00875 and 0.021175 mV to 0.00775, 0.0055 and 0.0095 mV at tt, ss_hot and ff_cold, so it keeps its 5 ns
+cap. The drift bench with a 100 ns cap on its 20 ns TSTEP stopped with "timestep too small" at
+24.95 us at tt, trouble with node vdd, at the code change late in a frame, so it keeps its 20 ns. A drift run
+takes about 90 s at tt.
+
+Rule script on a layout without its layers
+------------------------------------------
+
+``layout/rules.py`` printed zero violations for a GDS that held none of the layers it measures, and it would
+have done the same for a layer number that no longer matched the kit, because each layer was a number in the
+script and a missing layer became an empty region. Each layer is now named as in the kit's ``sg13g2.lyp`` and
+looked up there. An unknown name, a missing or garbled table, or a GDS without Activ and without any of Metal1
+to TopMetal2 stops the script with a message (tests/test_rules.py). The figures on the drawn blocks did not
+change.
+
+Reset and bypass timed as data
+------------------------------
+
+rst_n and bypass shared the input delay of comp, so the flow timed them against clk. The reported setup slack
+at the slow corner (78.011 ns) was the recovery check of rst_n, and the flow placed a delay cell on each of
+them to meet removal and hold against a minimum input delay of 0. Neither input has such a relation to clk.
+rst_n is released by the power-up sequence, and only count[0] changes on the first clock after the release.
+bypass is static through the trim. Both now have false paths. The worst setup path is now comp to code[3]
+(78.396 ns slow, 79.049 ns fast), and the hold slacks are unchanged (0.3458 and 0.119 ns), from ``signoff sim
+signoff/novica.toml flow`` on 2026-12-26.
+
+Check reports that print nothing when clean
+-------------------------------------------
+
+``report_check_types -violators`` and ``check_setup -unconstrained_endpoints`` print nothing when nothing is
+wrong, so a report that never ran would read as clean. ``flow/report_corner.tcl`` puts a section line before
+each report, and ``flow/flow_report.py`` fails unless every section is present and parsed and each limit's
+worst pin agrees with the violator list. The kit Liberty sets the limits (a transition of 2.5074 ns, 0.3 pF
+and a fanout of 8 at both corners). The worst fanout pin drives exactly 8.
+
+No-fill layers over the OTA and the array
+-----------------------------------------
+
+The kit's Magic input reads the Activ and GatPoly no-fill layers (1/23 and 5/23) as obstructions in the active
+and poly planes and paints them over the devices, so the OTA's input gates split into one net per finger and
+LVS failed (23 pmos in the layout against 7). These layers stay off the OTA; Activ and GatPoly fill must keep
+1 um and 1.1 um from any NWell (AFil.d, GFil.e), so none can land inside the input pair's ring anyway. The
+array has no devices under its box and keeps both. Magic also reads the metal no-fill layers (8/23 to 67/23,
+126/23, 134/23) as obstructions, and the capacitance of the wires beneath them mostly disappears from the
+extraction: the OTA's inp read 9.5 fF instead of 23.2 fF, the array's cinp to vss 13.8 fF instead of 31.0 fF,
+and with the top-metal no-fill layers sump to vss 0.2 fF instead of 15.2 fF. NoMetFiller (160/0), which the
+kit's filler scripts honour for Metal1 to TopMetal2, covers the input pair and the array instead. Magic reads
+it as fill blockage in its comment plane, and the extracted netlist is the same with and without it.
+
+Tie ring of the input pair
+--------------------------
+
+The input pair's row sits in an ntap ring on tail, the net of its well and bodies. The ntap1 cell's own well
+encloses its active by only 0.24 um, below NW.e1 (0.62 um in thick oxide), and its Metal1 stopped 0.16 um short
+at the ring's corners (M1.b). A 0.62 um NWell surrounds the ring, 1.3 um from the ptap (NW.f1) and 1.7 um from
+the vdd well (NW.b1, NBL.d), and Metal1 joins at the corners.
+
+Matched nets of the OTA
+-----------------------
+
+outp and outn differed by 6.12 % in extracted capacitance (19.659 and 20.900 fF) and inp and inn by 5.87 %
+(10.570 and 9.967 fF). The output bands now hold outp and outn in opposite order, each Metal1 stub of a pair
+runs on to its twin's track, and tail shields run on both sides of inp and inn. An input band without the
+shields inside the ring gave 5.26 % (14.0 and 13.3 fF), and mirrored input runs across the whole block gave
+23.2 fF each; running them side by side from the left edge gave 17.734 and 17.675 fF (0.333 %), and the
+outputs read 22.590 and 22.489 fF (0.448 %), by ``benches/ota_cap_match.py`` in ``signoff run
+signoff/novica_ota.toml`` (extracted, 2026-12-26).
+
+Gain error with balanced inputs
+-------------------------------
+
+The settle bench steps vinp alone, which moves the summing nodes' common mode by about 0.19 V, and a
+difference in their capacitance to ground turns that into a differential output. The earlier layout's extra
+0.86 fF from inp (sumn) to vss added about +0.65 mV at the output and hid part of the static gain error. In an
+edited-netlist check, 0.86 fF added to inp gave -0.036 % and added to inn -0.097 %, about 0.036 % a fF. With
+the inputs balanced the settle bench at ss_hot reads -0.067 % against -0.037 % (``signoff sim
+signoff/novica.toml settle --corner ss_hot``, extracted, 2026-12-26).
