@@ -4,7 +4,7 @@ Design review
 The channel's plan was reviewed before design work by working concrete cases through it at the worst corner.
 Each finding below has its failing case, its severity, the fix that was made, the test or run that covers it
 and where it stands. Findings R1 to R10 come from the first review of the plan, findings S1 to S5 from a second
-review, T1 to T6 from a review of the channel before layout, and U1 from the error model's first runs. A status of "open" means that the covering run has not yet shown the fix; such items are also
+review, T1 to T6 from a review of the channel before layout, U1 from the error model's first runs, and V1 to V9 from a review of the channel's cost, rule script, flow and drawn OTA. A status of "open" means that the covering run has not yet shown the fix; such items are also
 listed in signoff/pending.
 
 .. list-table::
@@ -240,4 +240,71 @@ listed in signoff/pending.
      - Unit fingers widened from 0.5u to 0.8u (9.8 nA, 0.495 mV, 31.2 mV at tt), and the gate load carries
        the wider stacks on vbp.
      - the model bench's trim_step_mv and trim_range_mv at every corner; the chain and bias_startup rows
+     - Fixed.
+   * - V1
+     - A chain run takes 133 to 241 s on one 8-core machine and 398 to 681 s on another, and its 44 runs are
+       136 of the 165 run-minutes of a full run, so a 2-core machine as slow as the second would not finish
+       ``.ci/run`` within 120 minutes.
+     - blocks landing on a small machine
+     - The chain's clock is a sine, which sets no breakpoints, the logic's outputs lag the clock by the largest
+       step so that d_cosim never cuts a step short, and the deck runs at ngspice's usual truncation tolerance
+       of 7 (design notes, Profile of a chain run and Chain step control).
+     - the chain at every corner and sample, side by side with the deck at 977cd4e; one whole ``.ci/run`` on
+       two cores
+     - See the closing record in signoff/pending (chain_run_time, ci_time).
+   * - V2
+     - layout/rules.py printed zero violations for a GDS that holds none of its layers, and would for a layer
+       number that no longer matches the kit.
+     - a check that can pass without running
+     - Layers are named and looked up in the kit's layer table, and a layout without them or an unknown name
+       stops the script.
+     - tests/test_rules.py
+     - Fixed.
+   * - V3
+     - tests/test_logic_bench.py applied the planted logic fault and flow/flow_report.py judged limits with
+       --check, both of which signoff already does.
+     - duplicate checks that can disagree with the sign-off
+     - The test and the --check mode are removed; ``make flow`` prints the figures.
+     - the [[fault]] trim_keeps_bit and the logic and flow rows of signoff/novica.toml
+     - Fixed.
+   * - V4
+     - The flow report printed no count of slew, capacitance or fanout violations or of unconstrained
+       endpoints, and rst_n and bypass were timed as data against clk.
+     - unseen timing and electrical faults of the routed logic
+     - The report prints the four counts at each corner, each with a row at 0, from sections that must all be
+       present, and rst_n and bypass have false paths with their reasons.
+     - rows logic_slew_slow to logic_unconstrained_fast; tests/test_flow_report.py
+     - Fixed. All eight counts 0, setup slack 78.396 and 79.049 ns.
+   * - V5
+     - outp and outn, and inp and inn, of the drawn OTA differ by 6 % each in extracted capacitance.
+     - offset and common-mode to differential conversion
+     - Output bands in opposite order, stubs run on to the twin's track, tail shields beside the inputs.
+     - rows ota_output_cap_match and ota_input_cap_match of signoff/novica_ota.toml, at most 1 %
+     - Fixed. 0.448 % and 0.333 %.
+   * - V6
+     - The array's summing-node exits do not face the OTA's inputs, so the column's summing-node wiring would
+       cross the array.
+     - parasitic on the summing nodes
+     - The array sits to the left of the OTA, with sump and sumn on its right edge and the OTA's inp and inn
+       on its left edge.
+     - the layout scripts and doc/novica_caparray.png
+     - Fixed.
+   * - V7
+     - No tie ring surrounds the input pair's row.
+     - substrate noise and latch-up margin at the input pair
+     - An ntap ring on tail, inside a 0.62 um NWell.
+     - the kit's DRC and LVS in ``signoff run signoff/novica_ota.toml``; layout_lu_b
+     - Fixed.
+   * - V8
+     - The kit's fill could land over the input pair and the capacitor array.
+     - matching of the pair and the array
+     - NoMetFiller over both, and the Activ and GatPoly no-fill layers over the array; the metal no-fill
+       layers are not used because Magic then drops the wiring capacitance (design notes).
+     - the layout scripts; extraction unchanged with and without NoMetFiller
+     - Fixed.
+   * - V9
+     - The three layout pictures are illegible at the size they are shown.
+     - documentation
+     - One colour a level with a legend, device letters, port names and a scale bar, 800 px wide.
+     - tests/test_plot.py
      - Fixed.

@@ -177,14 +177,21 @@ LVS, extraction and one row on the block alone. `layout/plot.py` draws the pictu
 
 | Block | Size | Matching | Own row | Extracted wiring |
 |---|---|---|---|---|
-| novica_ota | 49.6 um x 54.7 um | input pair `D A B B A D` (each side two halves of four fingers), folding sinks in two rows `D c a b a b d D` over `D d b D a D c D`, cascodes `D P N N P D`, top sources and tail `D P N T T N P D` | ota_dc_gain at least 70 dB | 225.5 fF |
+| novica_ota | 50.2 um x 61.3 um | input pair `D A B B A D` (each side two halves of four fingers) inside an ntap ring on tail, folding sinks in two rows `D c a b a b d D` over `D d b D a D c D`, cascodes `D P N N P D`, top sources and tail `D P N T T N P D` | ota_dc_gain at least 70 dB; outp and outn, and inp and inn, within 1 % in extracted capacitance | 257.0 fF |
 | novica_cmfb | 40.3 um x 11.3 um | the two halves mirrored about the centre, each cmim its own instance | cmfb_cm_gain 0.85 to 1.05 | 87.7 fF |
-| novica_caparray | 110.2 um x 64.7 um | rows `P P p P P` and `N N n N N` (Cs of each side around its own Cf) inside a ring of dummy units on vss | caparray_ratio 3.98 to 4.02 | 178.0 fF |
+| novica_caparray | 110.2 um x 63.2 um | rows `P P p P P` and `N N n N N` (Cs of each side around its own Cf) inside a ring of dummy units on vss, sump and sumn out on the right edge toward the OTA | caparray_ratio 3.98 to 4.02 | 178.3 fF |
+
+The column places the array to the left of the OTA, so the array's summing nodes leave on its right edge and
+the OTA's inputs on its left. NoMetFiller keeps the kit's metal fill off the input pair and the array, and the
+Activ and GatPoly no-fill layers cover the array; the kit's metal no-fill layers are not used, because Magic
+then drops the capacitance of the wiring beneath them (`doc/design_notes.rst`).
 
 Every part of an N+ area outside a well lies within 20 um of a substrate tie (LU.b), and no space beside a wide
 line is below the kit's wide-metal spacing, by `layout/rules.py`, which runs as the bench rules of
 `signoff/novica.toml` with the project's rows layout_lu_b and layout_wide_space (`make rules` runs it alone). The
-worst N+ area is 14.3 um from a tie, in the OTA.
+script takes its layer numbers from the kit's `sg13g2.lyp` by name and stops on a layout that holds none of
+them. The worst N+ area is 14.3 um from a tie, in the OTA. `layout/plot.py` draws each level in its own colour
+with a legend, the device letters, the port names and a scale bar.
 
 ![novica_ota](doc/novica_ota.png)
 
@@ -200,7 +207,7 @@ the models, corners and mismatch samples.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| chain | bias cell, one column, the seven neighbours as gate loads and the trim logic through d_cosim, power-up, trim and four frames (zero, +full scale, -full scale, zero); the group's rails run from the bias cell with the column at the far end | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
+| chain | bias cell, one column, the seven neighbours as gate loads and the trim logic through d_cosim on a 10 MHz sine clock, power-up, trim and four frames (zero, +full scale, -full scale, zero); the group's rails run from the bias cell with the column at the far end | offset_mv, trim_done_us, error_pct, power_uw, trim_code, code_at_rail, cm_strobe1_mv to cm_strobe6_mv, cm_frame1_mv, vcm_strobe1_v, line deviations at the first strobe |
 | settle | one column with forced code, 0.5 V differential steps of both signs | error_pct, gain_error_pct, casc_min_ua |
 | stability | .ac loop gain in reset and amplify, and of the common-mode loop with the CMFB held in share | pm_diff_deg, pm_cm_deg, out_cm_error_mv |
 | noise | .noise in reset and amplify at 85 C, estimate from three variances | noise_uv and its parts, rhigh_noise_ratio |
@@ -212,7 +219,8 @@ the models, corners and mismatch samples.
 | caparray_ratio | the capacitor array alone, .ac at 100 kHz (signoff/novica_caparray.toml) | ratio, cs_p_ff, cf_p_ff, cs_n_ff, cf_n_ff |
 | model | command bench `model/novica_model.py`: the bias cell, the OTA with the DAC and array, the loop in both phases and two columns, then the error model and a frame of 512 columns; the settle bench's own step as the transistors' answer | agree_pct, fpn_mv, fpn_dark_mv, noise_uv and the model's parameters |
 | logic | command bench `benches/logic.sh`: the trim logic's testbenches in Icarus (see Trim logic) | failures, unknown_outputs |
-| flow | command bench `flow/run_flow.sh`: the trim logic through the stock OpenROAD flow and its timing at two corners | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns |
+| flow | command bench `flow/run_flow.sh`: the trim logic through the stock OpenROAD flow and its timing at two corners | route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, and slew_violations, capacitance_violations, fanout_violations and unconstrained_endpoints at each corner |
+| ota_cap_match | command bench `benches/ota_cap_match.py` on the OTA's extraction (signoff/novica_ota.toml) | outputs_mismatch_pct, inputs_mismatch_pct |
 
 The offset is the settled differential output of a frame with equal reset and signal levels, divided by 4,
 and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
@@ -248,7 +256,7 @@ Review runs kept out of CI, each through `signoff sim` into its own folder under
 | `make crossings` | settle and stability, and chain with `--samples 0`, at ss_cold and at the crossings of `sweeps/crossings.toml` |
 | `make mismatch` | chain at ss_hot and ss_cold with 24 samples of seed 2, and settle with 8 samples at every corner (`sweeps/mismatch.toml`) |
 | `make model-sweeps` | the error model at tt with its long runs: a frame map of 256 rows, FPN against the trim's bits and noise against temperature, into `build/model-sweeps/` (`doc/model.rst`) |
-| `make logic`, `make flow` | the trim logic's testbenches and its flow run alone, into `build/logic` and `build/flow` |
+| `make logic`, `make flow` | the trim logic's testbenches and its flow run alone, into `build/logic` and `build/flow`; `make rules` and `make flow` print their figures and fail only when the script fails |
 | `make datasheet` | the datasheet's plots from a full run's folders (`DATASHEET_RUN`, default `build/signoff/novica`), labelled with `DATASHEET_LABEL` |
 
 ## Trim logic
@@ -267,7 +275,10 @@ tracks of `flow/make_tracks.tcl`, tap cells, power grid, placement, clock tree w
 detailed routing, fill cells without decap cells and the final GDS merge, at a 10 MHz clock with the kit's
 slow and fast Liberty as the flow's corners. It then times `6_final.odb` in OpenROAD one corner at a time, with
 extracted wires, a propagated clock and a 5 % derate (`flow/report_corner.tcl`), and `flow/flow_report.py`
-prints the route violations and the worst setup and hold slack at each corner. Everything lands in the run
+prints the route violations, the worst setup and hold slack, and the counts of max-slew, max-capacitance and
+max-fanout violations (the kit Liberty's limits, a fanout of 8) and of unconstrained endpoints at each corner.
+rst_n and bypass have false paths, because the reset is released with no relation to the clock and bypass is
+static through the trim, and comp is timed. Everything lands in the run
 folder (`build/flow` for `make flow`): the flow's reports in `reports/ihp-sg13g2/novica_trim/base/` (synthesis,
 floorplan, placement, clock tree, routing and `5_route_drc.rpt`), its logs in `logs/`, the final database,
 netlist and GDS in `results/`, and `orfs.log`, `timing_slow.log` and `timing_fast.log` at the top. The routed
