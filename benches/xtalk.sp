@@ -68,6 +68,11 @@ Xadc_vn vic_outn 0 cap_cmim w=25.7u l=25.7u
 Xadc_ap agg_outp 0 cap_cmim w=25.7u l=25.7u
 Xadc_an agg_outn 0 cap_cmim w=25.7u l=25.7u
 
+* The configuration lets the sparse solver take pivots down to 1e-20. A relative pivot threshold of 1e-2 keeps
+* it off the smallest ones; without it this deck stopped with "timestep too small" at the fall of trim_en at
+* tt once the OTA's input ring was drawn.
+.option pivrel=1e-2
+
 .tran 5n 40u
 .save v(vic_outp) v(vic_outn) v(agg_outp) v(agg_outn) v(vcm) v(vbp) v(vbn)
 

@@ -475,8 +475,18 @@ Trtol 7 did not hold at every corner and sample. Run at the four corners with 8 
 first 18 runs stopped with "timestep too small": ss_cold sample 1 at 0.35 us and ss_hot sample 6 at 0.48 us
 in the supply ramp, and tt sample 6 at 17.26 us, as the wait ended. With an output delay of exactly the
 largest step, tt sample 4 had also stopped so at 29.26 us, as the search ended, and ran with a delay of 6 ns,
-or with trtol 5 or 3. The deck therefore keeps trtol 3 and the 6 ns delay. At ss_cold the deck at trtol 3
-gave the same code, 5 ns later, and moved the offset by 0.00002 mV and the function error by -0.001 %.
+or with trtol 5 or 3. The deck therefore keeps trtol 3 and the 6 ns delay.
+
+The deck as kept ran at the four corners with 8 samples, bypassed at tt with 8 samples and at the four
+corners without mismatch, the 44 runs of a full run, on the same extracted netlists as the deck at 977cd4e
+(``signoff sim signoff/novica.toml chain``, 2026-12-26, six runs at a time on six cores). Every run ran to
+its end, every search ended on the same code as with the deck at 977cd4e, about 6 ns later, the offsets of
+both zero frames moved by at most 0.00010 mV and the frame errors by at most 0.0021 % of full scale. The
+runs' analysis time summed to 5004 s against 9305 s for the deck at 977cd4e, which ran earlier at another
+load. Side by side at ss_cold, each run on a core of its own at the same time, the deck at 977cd4e took
+184.6 s and 180.4 s (93349 iterations, 30308 points, 5643 rejected) and the new deck 107.6 s and 108.3 s
+(54700 iterations, 16056 points, 2586 rejected), 0.59 of the time, short of the half that was aimed at
+(signoff/pending, chain_half_cost).
 
 Steps of the crosstalk and drift benches
 ----------------------------------------
@@ -562,3 +572,17 @@ difference in their capacitance to ground turns that into a differential output.
 edited-netlist check, 0.86 fF added to inp gave -0.036 % and added to inn -0.097 %, about 0.036 % a fF. With
 the inputs balanced the settle bench at ss_hot reads -0.067 % against -0.037 % (``signoff sim
 signoff/novica.toml settle --corner ss_hot``, extracted, 2026-12-26).
+
+Pivots in the crosstalk decks
+-----------------------------
+
+With the OTA's input ring and matched tracks drawn, the first full run stopped the crosstalk bench at tt with
+"timestep too small" at 19.0033 us, 3 ns into the fall of trim_en, trouble with node vdd and a step of
+6.25e-21 s, and the error model's two-column deck lost its operating point at ss_cold (gmin and source
+stepping failed, and ngspice fell back to a transient operating point). Both decks run with the pivot
+tolerance of 1e-20 that the configuration sets for the chain's cold corners, so the sparse solver may take a
+pivot of almost any size. Run again from the same run folders, the crosstalk deck ran to its end with a
+relative pivot threshold of 1e-2 (shift_mv 0.014325 mV) and with the default pivot tolerance of 1e-13 (the same
+figure), and the model's deck found its operating point with the threshold of 1e-2. Both decks now set
+``.option pivrel=1e-2``. The stops with a step of 6.25e-21 s in the chain at a truncation tolerance of 7 end
+the same way, and the same setting may serve the crosstalk bench on the group's rails, which was not tried.

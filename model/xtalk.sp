@@ -94,6 +94,11 @@ Cw_a_outn a_outn 0 25f
 Xa_adc_p a_outp 0 cap_cmim w=25.7u l=25.7u
 Xa_adc_n a_outn 0 cap_cmim w=25.7u l=25.7u
 
+* The configuration lets the sparse solver take pivots down to 1e-20. A relative pivot threshold of 1e-2 keeps
+* it off the smallest ones; without it this deck lost its operating point at ss_cold once the OTA's input ring
+* was drawn, and ngspice fell back to a transient one.
+.option pivrel=1e-2
+
 .control
 save v(v_outp) v(v_outn) v(a_outp) v(a_outn)
 tran 10n 15.7u
