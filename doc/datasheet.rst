@@ -208,7 +208,10 @@ Performance
 Every figure below is the worst over the row's corners and mismatch samples in a full run of ``.ci/run``
 on a clean clone of 2026-12-26 at 07:35 UTC (``signoff run signoff/novica.toml``, SIGNOFF PASS, the
 same figures as the two green full runs earlier that day but cmfb_cm_gain, whose bench now takes steps of up
-to 20 ns, 8 mismatch samples of seed 1 where a row asks for them). The corners are tt
+to 20 ns, 8 mismatch samples of seed 1 where a row asks for them), before the OTA's input ring and matched
+tracks were drawn. The later run of README.md (Results) changes the gain error to -0.075 to -0.057 %, the
+function error to 0.084 % at tt and 0.106 % at worst, and the trimmed offset to -0.155 mV at worst, because
+the earlier layout's input imbalance had offset part of the gain error. The corners are tt
 (3.3 V, 27 C), ss at 3.0 V and 85 C, ss at 3.0 V and 0 C, and ff at 3.6 V and 0 C, with vddd at 1.2 V,
 1.08 V, 1.08 V and 1.32 V. "Extracted" means the drawn OTA, CMFB and capacitor array from their extracted
 netlists with the other blocks from their schematics. The noise is an estimate from .noise plus sampled

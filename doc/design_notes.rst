@@ -584,5 +584,6 @@ tolerance of 1e-20 that the configuration sets for the chain's cold corners, so 
 pivot of almost any size. Run again from the same run folders, the crosstalk deck ran to its end with a
 relative pivot threshold of 1e-2 (shift_mv 0.014325 mV) and with the default pivot tolerance of 1e-13 (the same
 figure), and the model's deck found its operating point with the threshold of 1e-2. Both decks now set
-``.option pivrel=1e-2``. The stops with a step of 6.25e-21 s in the chain at a truncation tolerance of 7 end
-the same way, and the same setting may serve the crosstalk bench on the group's rails, which was not tried.
+``.option pivrel=1e-2``. The same threshold did not help the chain's three stops at a truncation tolerance
+of 7, which stopped at the same times with it. Whether it serves the crosstalk bench on the group's rails was
+not tried.

@@ -251,7 +251,9 @@ listed in signoff/pending.
        of 7 (design notes, Profile of a chain run and Chain step control).
      - the chain at every corner and sample, side by side with the deck at 977cd4e; one whole ``.ci/run`` on
        two cores
-     - See the closing record in signoff/pending (chain_run_time, ci_time).
+     - Open. Side by side at ss_cold the chain takes 0.59 of the time of the deck at 977cd4e, all 44 runs
+       ran with the same codes and their figures within 0.00010 mV and 0.0021 %, and ``.ci/run`` on two cores
+       was green in 51.6 minutes and 102.6 CPU-minutes (signoff/pending, chain_half_cost and ci_time).
    * - V2
      - layout/rules.py printed zero violations for a GDS that holds none of its layers, and would for a layer
        number that no longer matches the kit.

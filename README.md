@@ -33,47 +33,49 @@ capacitor to the rail of the devices it biases, because a gate voltage is only d
 
 ## Results
 
-The figures below come from the full run of `.ci/run` on a clean clone of 2026-12-26 at 07:35 UTC (`signoff run
-signoff/novica.toml`, SIGNOFF PASS, every figure the same as in the two green full runs earlier that day but cmfb_cm_gain, whose bench
-now takes steps of up to 20 ns), over the four corners of the specification (tt at 3.3 V and 27 C; ss at
-3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and 8 mismatch samples where a row asks for them.
-Each figure is the worst over the row's corners and samples. "Extracted" means that the bench simulated the
-extracted netlists of the drawn OTA, CMFB and capacitor array, with every other block from its schematic;
-signoff prints these rows as met on the schematic. The datasheet, `doc/datasheet.rst`, gives the same table
-with the main curves.
+The figures below come from the full run of `.ci/run` on a clean clone of 9bce7a8 on 2026-12-26 from 16:42
+UTC, on two cores (`signoff run` on every configuration, SIGNOFF PASS for all four), over the four corners of
+the specification (tt at 3.3 V and 27 C; ss at 3.0 V and 85 C; ss at 3.0 V and 0 C; ff at 3.6 V and 0 C) and
+8 mismatch samples where a row asks for them. Each figure is the worst over the row's corners and samples.
+"Extracted" means that the bench simulated the extracted netlists of the drawn OTA (with its input ring and
+matched tracks), CMFB and capacitor array, with every other block from its schematic; signoff prints these
+rows as met on the schematic. The datasheet, `doc/datasheet.rst`, gives the main curves from an earlier run,
+before the OTA's ring was drawn.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| offset_trimmed | -1 to 1 mV | -0.145 mV (all 32 from -0.145 to -0.008) | ss_hot, sample 4 | extracted |
-| offset_untrimmed_sigma | none (stretch) | 0.627 mV sigma | tt, 8 samples, search bypassed | extracted |
-| trim_time | at most 40 us | 29.26 us | ss_cold, sample 8 | extracted |
+| offset_trimmed | -1 to 1 mV | -0.155 mV (all 32 from -0.155 to 0.026) | ss_hot, sample 4 | extracted |
+| offset_untrimmed_sigma | none (stretch) | 0.448 mV sigma | tt, 8 samples, search bypassed | extracted |
+| trim_time | at most 40 us | 29.26 us (32 from 29.26 to 29.265) | tt, sample 2 | extracted |
 | power | at most 60 uW | 47.1 uW | tt | extracted |
 | power_stretch | at most 25 uW (stretch) | 47.1 uW, missed | tt | extracted |
-| function_typical | at most 1 % | 0.055 % | tt | extracted |
-| function | at most 1 % | 0.078 % | ss_hot | extracted |
-| model_agreement | at most 0.03 % | 0.0111 % (0.0049 to 0.0111) | ss_hot | model against extracted |
+| function_typical | at most 1 % | 0.084 % | tt | extracted |
+| function | at most 1 % | 0.106 % | ss_hot | extracted |
+| model_agreement | at most 0.03 % | 0.0177 % (0.0071 to 0.0177) | ss_hot | model against extracted |
 | fpn_stretch | at most 0.3 mV (stretch) | 0.311 mV at full scale, missed (dark frame 0.033 to 0.043 mV) | ss_hot | model |
-| crosstalk | -0.2 to 0.2 mV | 0.021 mV | ff_cold | extracted |
-| settling | at most 0.1 % | 0.021 % | ss_hot | extracted |
-| gain_error | none (stretch) | -0.039 to -0.028 % | all corners | extracted |
-| phase_margin_differential | at least 60 deg | 90.4 deg | ff_cold | extracted |
+| crosstalk | -0.2 to 0.2 mV | 0.020 mV | ff_cold | extracted |
+| settling | at most 0.1 % | 0.022 % | ss_hot | extracted |
+| gain_error | none (stretch) | -0.075 to -0.057 % | all corners | extracted |
+| phase_margin_differential | at least 60 deg | 90.3 deg | ff_cold | extracted |
 | phase_margin_common_mode | at least 50 deg | 88.2 deg | ff_cold | extracted |
-| noise | at most 300 uV | 159.2 uV | ff_cold at 85 C | extracted |
-| offset_drift (the project's row) | -1 to 1 mV | 0.234 mV | ss_hot, pair offset -3.4 mV | extracted |
+| noise | at most 300 uV | 159.1 uV | ff_cold at 85 C | extracted |
+| offset_drift (the project's row) | -1 to 1 mV | 0.231 mV | ss_hot, pair offset -3.4 mV | extracted |
 | bias_startup (the project's row) | at most 15 us | 11.09 us (16 runs from 0 to 11.09) | ss_cold, 1 us ramp, iref first | schematic (bias cell and gate loads) |
 | layout_lu_b (the project's row) | no violations | 0 (worst N+ area 14.3 um from a tie) | | drawn OTA, CMFB and array |
 | layout_wide_space (the project's row) | no violations | 0 | | drawn OTA, CMFB and array |
 | logic_bench | no failures | 0 failures | RTL | Icarus |
 | logic_reset | no unknown outputs | 0 | RTL | Icarus |
 | logic_routing | no violations | 0 | | routed logic, stock OpenROAD flow |
-| logic_setup_slow, logic_hold_slow | slack at least 0 ns | 78.01 ns, 0.346 ns | slow Liberty, 5 % derate | routed logic |
-| logic_setup_fast, logic_hold_fast | slack at least 0 ns | 78.86 ns, 0.119 ns | fast Liberty, 5 % derate | routed logic |
+| logic_setup_slow, logic_hold_slow | slack at least 0 ns | 78.40 ns, 0.346 ns | slow Liberty, 5 % derate | routed logic |
+| logic_setup_fast, logic_hold_fast | slack at least 0 ns | 79.05 ns, 0.119 ns | fast Liberty, 5 % derate | routed logic |
+| logic_slew, logic_capacitance, logic_fanout, logic_unconstrained, slow and fast (the project's rows) | no violations, no unconstrained endpoint | 0 each | both Liberty corners | routed logic |
 | ota_dc_gain (signoff/novica_ota.toml) | at least 70 dB | 88.2 dB | ss_cold | extracted |
+| ota_output_cap_match, ota_input_cap_match (the project's rows) | at most 1 % | 0.448 %, 0.333 % | | extracted OTA |
 | cmfb_cm_gain (signoff/novica_cmfb.toml) | 0.85 to 1.05 | 0.986 (8 values from 0.917) | ss_cold, outputs 50 mV high | extracted |
-| caparray_ratio (signoff/novica_caparray.toml) | 3.98 to 4.02 | 3.9991 | ff_cold | extracted |
+| caparray_ratio (signoff/novica_caparray.toml) | 3.98 to 4.02 | 3.9992 | ff_cold | extracted |
 
-In the 32 trimmed chain runs the search ends on codes 20 to 40, never on a rail, the output common mode sits
--10.0 to 30.6 mV from vcm at the strobes and -6.5 to 23.7 mV in the first frame, and vcm is 1.48 to 1.83 V
+In the 32 trimmed chain runs the search ends on codes 27 to 38, never on a rail, the output common mode sits
+-10.8 to 29.8 mV from vcm at the strobes and -7.0 to 23.1 mV in the first frame, and vcm is 1.48 to 1.83 V
 at the first strobe (vdd/2 at each corner's supply). The error model's trim step at the OTA input is 0.45 to
 0.58 mV over the corners (0.495 mV at tt) and its range 28.5 to 36.5 mV. The three drawn blocks pass DRC and
 LVS. Every planted fault is caught:
@@ -85,9 +87,11 @@ LVS. Every planted fault is caught:
 | caparray_cs_on_outp | one letter of the capacitor array's plan mistyped, so a Cs unit is wired to outp, in schematic and layout | caparray_ratio, 1.4996 |
 | trim_keeps_bit | the trim logic keeps the last bit when the comparator says to clear it | logic_bench, 1578 failures |
 
-Corner crossings, mismatch beyond CI and the runs of the design review are recorded in
-`doc/corner_runs.rst` and `doc/design_review.rst`. The missed stretch goals and the open aims are listed in
-`signoff/pending`.
+The gain error and the function error are larger than before the OTA's inputs were balanced, because the
+earlier layout's extra 0.86 fF on one input had offset part of the gain error (`doc/design_notes.rst`, Gain
+error with balanced inputs). Corner crossings, mismatch beyond CI and the runs of the design review are
+recorded in `doc/corner_runs.rst` and `doc/design_review.rst`. The missed stretch goals and the open aims
+are listed in `signoff/pending`.
 
 ## Setting up
 
@@ -289,9 +293,9 @@ logic has 132 cells after synthesis, 24 of them flip-flops, and the flow takes a
 Every row of the specification that is not met, and every part not yet built, is listed in `signoff/pending`,
 which `make test` prints. Both stretch goals are missed: the power, and the model's column FPN at full scale,
 which the capacitors' gain spread sets. The crosstalk bench does not yet carry the group's rails, because
-ngspice stops at the fall of trim_en with them in place (design notes). `.ci/run` took 32.1, 39.6 and
-33.9 minutes on 8 cores in three full runs early on 2026-12-26, and 60.8 minutes for the same simulations on
-the machine of the run of 07:35 UTC, against an aim of 30; the 44 chain runs take most of it (design notes,
-Logic clock of the chain bench). The design review is kept in
+ngspice stops at the fall of trim_en with them in place (design notes). `.ci/run` on two cores of an 8-core
+machine took 51.6 minutes and 102.6 CPU-minutes, 76 of them in the 44 chain runs, against an aim of 30
+minutes on 8 cores; a chain run takes 0.59 of the time of the earlier deck side by side, short of the half
+that was aimed at (design notes, Profile of a chain run and Chain step control). The design review is kept in
 `doc/design_review.rst`, the design failures met so far in `doc/design_notes.rst`, the runs outside CI in
 `doc/corner_runs.rst`, and the error model in `doc/model.rst`.
