@@ -84,8 +84,8 @@ Xadc_n outn 0 cap_cmim w=25.7u l=25.7u
 * trim logic inputs
 * The 10 MHz clock is a sine that rises through mid-supply at 52.5 ns and every 100 ns after, as a pulse with
 * 5 ns edges would. A pulse puts four breakpoints in every period, and after each one ngspice restarts from a
-* step of some 20 ps, which cost 60 time points a period; the sine sets none, and the input bridge sees each
-* edge at most one step late.
+* step of 20 to 100 ps, which cost 60 time points a period; the sine sets none, and the input bridge sees
+* each edge at most one step and its own 1 ns late.
 Vclk clk_s 0 sin({0.5*vddd} {0.5*vddd} 10meg 27.5n 0 -90)
 Vrst rstn_s 0 pwl(0 0 {t_rst} 0 {t_rst+10n} {vddd})
 Vbyp byp_s 0 pwl(0 0 1u {vddd*trim_bypass})

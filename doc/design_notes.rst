@@ -417,8 +417,12 @@ Chain step control
 
 The chain deck now clocks the logic with a 10 MHz sine through the same 1 kOhm and 5 fF, delays the logic's
 outputs by 1 ns more than the largest step (5 ns), and raises the truncation tolerance that ngspice sets for
-XSPICE devices from 1 to 3 (``set xtrtol=3``). These were first run side by side at ss_cold on the deck of one
-``signoff sim`` folder (2026-12-26, four or five runs together on 8 cores, so compare within the table):
+XSPICE devices from 1 to 3 (``set xtrtol=3``). These were first run at ss_cold on the deck of one ``signoff
+sim`` folder (2026-12-26, four or five runs together on 8 cores, with other runs beside them). The reference
+ran in the batch of the sine-clock decks at trtol 1 and 3 and the 10 ns cap (245 s) and again in the batch of
+the trapezoidal decks (256 s). The pulse deck at trtol 3 and the decks at trtol 5 and 7 ran in a batch without
+it, so their ratios are taken against 245 s and carry the spread of the load; the iteration counts, where
+given, do not depend on it.
 
 .. list-table::
    :header-rows: 1
