@@ -16,7 +16,8 @@ Features
 
 - Gain of 4 (Cs/Cf = 1 pF/0.25 pF), fully differential, 2 V differential full scale at the output
 - 0.1 % settling in 3 us into 1 pF a side
-- Power-up offset trim, 6 bits of about 0.5 mV at the OTA input, done 29.3 us after supply and bias current
+- Power-up offset trim, 6 bits of about 0.5 mV at the OTA input, done 273 clocks (27.3 us) after the release
+  of rst_n
 - Trimmed input offset within 1 mV over process, supply, temperature and mismatch
 - 47 uW a column at 3.3 V, typical, including its share of the bias cell
 - 3.0 V to 3.6 V, 0 C to 85 C
@@ -205,17 +206,14 @@ the pixel step. With bypass high the search is skipped and the code stays at 100
 Performance
 -----------
 
-Every figure below is the worst over the row's corners and mismatch samples in a full run of ``.ci/run``
-on a clean clone of 2026-12-26 at 07:35 UTC (``signoff run signoff/novica.toml``, SIGNOFF PASS, the
-same figures as the two green full runs earlier that day but cmfb_cm_gain, whose bench now takes steps of up
-to 20 ns, 8 mismatch samples of seed 1 where a row asks for them), before the OTA's input ring and matched
-tracks were drawn. The later run of README.md (Results) changes the gain error to -0.075 to -0.057 %, the
-function error to 0.084 % at tt and 0.106 % at worst, and the trimmed offset to -0.155 mV at worst, because
-the earlier layout's input imbalance had offset part of the gain error. The corners are tt
-(3.3 V, 27 C), ss at 3.0 V and 85 C, ss at 3.0 V and 0 C, and ff at 3.6 V and 0 C, with vddd at 1.2 V,
-1.08 V, 1.08 V and 1.32 V. "Extracted" means the drawn OTA, CMFB and capacitor array from their extracted
-netlists with the other blocks from their schematics. The noise is an estimate from .noise plus sampled
-kT/C, because ngspice has no periodic noise analysis.
+Every figure below is the worst over the row's corners and mismatch samples in the full run of ``.ci/run``
+that README.md (Results) gives: a clean clone of 9bce7a8 on two cores, 2026-12-26 from 16:42 UTC
+(``signoff run`` on every configuration, SIGNOFF PASS for all four), with 8 mismatch samples where a row asks
+for them. The corners are tt (3.3 V, 27 C), ss at 3.0 V and 85 C, ss at 3.0 V and 0 C, and ff at 3.6 V and
+0 C, with vddd at 1.2 V, 1.08 V, 1.08 V and 1.32 V. "Extracted" means the drawn OTA (with its input ring and
+matched tracks), CMFB and capacitor array from their extracted netlists with the other blocks from their
+schematics. The noise is an estimate from .noise plus sampled kT/C, because ngspice has no periodic noise
+analysis.
 
 .. list-table::
    :header-rows: 1
@@ -228,18 +226,18 @@ kT/C, because ngspice has no periodic noise analysis.
      - Judged on
    * - Input offset after trim (offset_trimmed)
      - -1 to 1 mV
-     - -0.145 mV
+     - -0.155 mV
      - ss_hot, sample 4
      - extracted, 32 samples
    * - Input offset before trim, sigma (offset_untrimmed_sigma)
      - reported
-     - 0.627 mV
+     - 0.448 mV
      - tt, search bypassed
      - extracted, 8 samples
    * - Trim time from supply and iref (trim_time)
      - at most 40 us
-     - 29.26 us
-     - ss_cold, sample 8
+     - 29.26 us, with rst_n released 1 us after supply and iref; a later release delays it by the same time
+     - tt, sample 2
      - extracted, 32 samples
    * - Analog power a column (power)
      - at most 60 uW
@@ -253,22 +251,22 @@ kT/C, because ngspice has no periodic noise analysis.
      - extracted
    * - Channel error against 4 times the input, of 2 V full scale (function)
      - at most 1 %
-     - 0.078 %
+     - 0.106 %
      - ss_hot
      - extracted, whole channel with the trim logic
    * - Settling error 3 us after a 0.5 V step (settling)
      - at most 0.1 %
-     - 0.021 %
+     - 0.022 %
      - ss_hot
      - extracted
    * - Static gain error (gain_error)
      - reported
-     - -0.039 to -0.028 %
+     - -0.075 to -0.057 %
      - all corners
      - extracted
    * - Differential phase margin (phase_margin_differential)
      - at least 60 deg
-     - 90.4 deg
+     - 90.3 deg
      - ff_cold
      - extracted
    * - Common-mode phase margin (phase_margin_common_mode)
@@ -278,17 +276,17 @@ kT/C, because ngspice has no periodic noise analysis.
      - extracted
    * - Input-referred noise at 85 C (noise)
      - at most 300 uV
-     - 159.2 uV
+     - 159.1 uV (voltage across Cs in reset only, see Limitations)
      - ff_cold
      - extracted, estimate
    * - Neighbour's shift for a full-scale step (crosstalk)
      - -0.2 to 0.2 mV
-     - 0.021 mV
+     - 0.020 mV
      - ff_cold
      - extracted
    * - Model against transistors at 3 us (model_agreement)
      - at most 0.03 %
-     - 0.0111 %
+     - 0.0177 %
      - ss_hot
      - model against extracted
    * - Column FPN over 512 columns, stretch goal (fpn_stretch)
@@ -298,7 +296,7 @@ kT/C, because ngspice has no periodic noise analysis.
      - model
    * - Offset after 85 C of temperature change (offset_drift, own row)
      - -1 to 1 mV
-     - 0.234 mV
+     - 0.231 mV
      - ss_hot, pair offset -3.4 mV
      - extracted
    * - Bias start-up (bias_startup, own row)
@@ -318,7 +316,7 @@ kT/C, because ngspice has no periodic noise analysis.
      - extracted
    * - Capacitor ratio Cs/Cf (caparray_ratio)
      - 3.98 to 4.02
-     - 3.9991
+     - 3.9992
      - ff_cold
      - extracted
    * - N+ beyond 20 um of a substrate tie (layout_lu_b, own row)
@@ -348,17 +346,20 @@ kT/C, because ngspice has no periodic noise analysis.
      - routed logic
    * - Setup and hold slack, slow Liberty, 5 % derate
      - at least 0 ns
-     - 78.01 ns, 0.346 ns
+     - 78.40 ns, 0.346 ns
      - 1.08 V, 125 C
      - routed logic
    * - Setup and hold slack, fast Liberty, 5 % derate
      - at least 0 ns
-     - 78.86 ns, 0.119 ns
+     - 79.05 ns, 0.119 ns
      - 1.32 V, -40 C
      - routed logic
 
 Curves
 ------
+
+The curves come from the earlier full run of 2026-12-26 at 07:35 UTC, before the OTA's input ring and
+matched tracks were drawn; the figures in their captions are that run's, not the table's.
 
 .. figure:: datasheet_settling.png
 
@@ -394,7 +395,7 @@ Layout
 
 .. figure:: novica_ota.png
 
-   novica_ota, 49.6 um x 54.7 um.
+   novica_ota, 50.2 um x 61.3 um.
 
 .. figure:: novica_cmfb.png
 
@@ -402,13 +403,16 @@ Layout
 
 .. figure:: novica_caparray.png
 
-   novica_caparray, 110.2 um x 64.7 um.
+   novica_caparray, 110.2 um x 63.2 um.
 
 Limitations
 -----------
 
-The noise is an estimate from .noise plus sampled kT/C, since ngspice has no periodic noise analysis. The
-crosstalk bench ties both columns and the gate loads to one supply and one ground node, because ngspice stops
-at the fall of trim_en with the group's rails in place; the chain bench carries the rails. The column and the
-bias cell are not drawn, and their wire loads are estimates. The stretch goals for power (25 uW) and for FPN
-at full scale (0.3 mV) are missed. Every open item is listed in ``signoff/pending``.
+The noise is an estimate from .noise plus sampled kT/C, since ngspice has no periodic noise analysis. It
+counts only the voltage across Cs at the reset sample, so it reads low: the charge that each reset switch
+leaves on Cf and the charge on the summing nodes' own capacitance are left out, and the amplify phase moves
+both onto Cf like the charge on Cs. The crosstalk bench ties both columns and the gate loads to one supply and
+one ground node, because ngspice stops at the fall of trim_en with the group's rails in place; the chain bench
+carries the rails. The column and the bias cell are not drawn, and their wire loads are estimates. The stretch
+goals for power (25 uW) and for FPN at full scale (0.3 mV) are missed. Every open item is listed in
+``signoff/pending``.

@@ -4,7 +4,7 @@ Design review
 The channel's plan was reviewed before design work by working concrete cases through it at the worst corner.
 Each finding below has its failing case, its severity, the fix that was made, the test or run that covers it
 and where it stands. Findings R1 to R10 come from the first review of the plan, findings S1 to S5 from a second
-review, T1 to T6 from a review of the channel before layout, U1 from the error model's first runs, and V1 to V9 from a review of the channel's cost, rule script, flow and drawn OTA. A status of "open" means that the covering run has not yet shown the fix; such items are also
+review, T1 to T6 from a review of the channel before layout, U1 from the error model's first runs, and V1 to V10 from a review of the channel's cost, rule script, flow, drawn OTA and documents. A status of "open" means that the covering run has not yet shown the fix; such items are also
 listed in signoff/pending.
 
 .. list-table::
@@ -309,4 +309,11 @@ listed in signoff/pending.
      - documentation
      - One colour a level with a legend, device letters, port names and a scale bar, 800 px wide.
      - tests/test_plot.py
+     - Fixed.
+   * - V10
+     - The noise figure read as all sampled noise, the datasheet's table came from an earlier run, and the trim
+       time ignored a later release of rst_n.
+     - misleads a user
+     - Each stated as measured.
+     - README.md; doc/datasheet.rst
      - Fixed.

@@ -39,14 +39,14 @@ the specification (tt at 3.3 V and 27 C; ss at 3.0 V and 85 C; ss at 3.0 V and 0
 8 mismatch samples where a row asks for them. Each figure is the worst over the row's corners and samples.
 "Extracted" means that the bench simulated the extracted netlists of the drawn OTA (with its input ring and
 matched tracks), CMFB and capacitor array, with every other block from its schematic; signoff prints these
-rows as met on the schematic. The datasheet, `doc/datasheet.rst`, gives the main curves from an earlier run,
-before the OTA's ring was drawn.
+rows as met on the schematic. The datasheet, `doc/datasheet.rst`, gives the figures of this run, and its main
+curves from an earlier run, before the OTA's ring was drawn.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | offset_trimmed | -1 to 1 mV | -0.155 mV (all 32 from -0.155 to 0.026) | ss_hot, sample 4 | extracted |
 | offset_untrimmed_sigma | none (stretch) | 0.448 mV sigma | tt, 8 samples, search bypassed | extracted |
-| trim_time | at most 40 us | 29.26 us (32 from 29.26 to 29.265) | tt, sample 2 | extracted |
+| trim_time | at most 40 us | 29.26 us (32 from 29.26 to 29.265), with rst_n released 1 us after supply and iref; a later release delays it by the same time | tt, sample 2 | extracted |
 | power | at most 60 uW | 47.1 uW | tt | extracted |
 | power_stretch | at most 25 uW (stretch) | 47.1 uW, missed | tt | extracted |
 | function_typical | at most 1 % | 0.084 % | tt | extracted |
@@ -58,7 +58,7 @@ before the OTA's ring was drawn.
 | gain_error | none (stretch) | -0.075 to -0.057 % | all corners | extracted |
 | phase_margin_differential | at least 60 deg | 90.3 deg | ff_cold | extracted |
 | phase_margin_common_mode | at least 50 deg | 88.2 deg | ff_cold | extracted |
-| noise | at most 300 uV | 159.1 uV | ff_cold at 85 C | extracted |
+| noise | at most 300 uV | 159.1 uV (voltage across Cs in reset only, see Benches) | ff_cold at 85 C | extracted |
 | offset_drift (the project's row) | -1 to 1 mV | 0.231 mV | ss_hot, pair offset -3.4 mV | extracted |
 | bias_startup (the project's row) | at most 15 us | 11.09 us (16 runs from 0 to 11.09) | ss_cold, 1 us ramp, iref first | schematic (bias cell and gate loads) |
 | layout_lu_b (the project's row) | no violations | 0 (worst N+ area 14.3 um from a tie) | | drawn OTA, CMFB and array |
@@ -230,8 +230,11 @@ The offset is the settled differential output of a frame with equal reset and si
 and the chain bench reports the worse of its two zero frames. The noise estimate adds three variances: the
 differential voltage across the two Cs in reset from f0 = 1/(2 pi dt) upward, with dt = 3.1 us between the
 reset sample and the ADC sample, the amplify-phase output noise from f0 upward divided by 16, and the OTA's
-input-referred noise below f0, read in the reset phase, divided by 16. The noise bench gives no figure when either operating point's
-output common mode is more than 20 mV from vcm, or when rhigh does not make its thermal noise.
+input-referred noise below f0, read in the reset phase, divided by 16. The estimate leaves out the charge that
+each reset switch leaves on Cf and the charge on the summing nodes' own capacitance. The amplify phase moves
+both onto Cf like the charge on Cs, so the sampled noise is larger than this estimate. The noise bench gives no
+figure when either operating point's output common mode is more than 20 mV from vcm, or when rhigh does not
+make its thermal noise.
 
 The drift bench searches the best code at 0 C with a 3.4 mV threshold offset (3 sigma of the input pair) in
 series with the input pair, runs the column with that code at 85 C, does the reverse, and reports the worse
