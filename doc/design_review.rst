@@ -311,9 +311,9 @@ listed in signoff/pending.
      - tests/test_plot.py
      - Fixed.
    * - V10
-     - The noise figure read as all sampled noise, the datasheet's table came from an earlier run, and the trim
-       time ignored a later release of rst_n.
+     - The documents read the noise estimate as all sampled noise, gave an earlier run's table, and timed the
+       trim without the release of rst_n.
      - misleads a user
-     - Each stated as measured.
-     - README.md; doc/datasheet.rst
+     - README.md and doc/datasheet.rst corrected.
+     - no test; text only
      - Fixed.
